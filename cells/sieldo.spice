@@ -1,0 +1,8 @@
+* sieldo
+.subckt sieldo vin vss vout ref ibias trim0 trim1 trim2 trim3 trim4
+xamp vin vss ibias ref fb gate comp vout error_amp
+xcc comp vout comp_cap
+xpass vin gate vout pass_device
+xdiv vout vss fb trim0 trim1 trim2 trim3 trim4 trim_divider
+xco vout vss output_cap
+.ends sieldo
