@@ -1,0 +1,34 @@
+sieldo start-up
+.include cells/sieldo.spice
+
+* VIN from 0 to the corner's supply in 10 us
+vin vin_src 0 pwl(0 0 10u {vdd})
+rin vin_src vin 0.5
+vref ref_src 0 0.8
+rref ref_src ref 1k
+iib vin ibias 2u
+rib vin ibias 100meg
+
+* TRIM4 follows the core supply, which rises with VIN
+vcore core 0 pwl(0 0 10u {vcore})
+rt4 core trim4 1k
+rt3 trim3 0 1k
+rt2 trim2 0 1k
+rt1 trim1 0 1k
+rt0 trim0 0 1k
+
+xdut vin 0 vout ref ibias trim0 trim1 trim2 trim3 trim4 sieldo
+
+* 1 mA load as a resistor, so it draws nothing before VOUT rises
+rload vout 0 1.2k
+
+.control
+save v(vout)
+tran 20n 110u
+meas tran vend find v(vout) at=110u
+meas tran vpeak max v(vout) from=0 to=110u
+let vout_error_pct = abs(vend - 1.2) / 1.2 * 100
+echo "vout_error_pct = $&vout_error_pct"
+echo "vout_peak = $&vpeak"
+.endc
+.end
