@@ -1,0 +1,346 @@
+# Trimmed output bench
+
+import math
+import os
+import re
+import resource
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from model.trim import MEASURED_CODE, pick_code  # noqa: E402
+
+TARGET_VOLTS = 1.2
+TRIM_TEMP = 25.0
+TRIM_VIN = 2.5
+TRIM_LOAD = 1e-3
+REPEAT_LIMIT = 1e-6
+SETTLE_LIMIT = 20e-6
+
+SWEEP_VIN = [round(1.6 + 0.1 * step, 1) for step in range(21)]
+SWEEP_LOAD = [round(0.5e-3 * step, 7) for step in range(21)]
+FIXED_VIN = (1.6, 2.5, 3.6)
+FIXED_LOAD = (0.0, 1e-3, 10e-3)
+
+# Hold every sweep point as a plateau of one transient instead of a DC sweep. The whole circuit's
+# operating point needs minutes of source stepping, and DC continuation stopped 40 uV short of it.
+# VIN follows this schedule at every corner, so the corner's vdd is not used.
+START_RAMP = 20e-6
+START_END = 100e-6
+EDGE = 1e-6
+HOLD = 6e-6
+WINDOW = 1e-6
+SETTLE_LOOKBACK = 3e-6
+
+# Keep the time step at 0.2 us. At 1 us the start-up ramp stopped with timestep too small.
+TIME_STEP = "0.2u"
+
+VIN_STEP = 0.1
+LOAD_STEP = 0.5e-3
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+LOG_FAULTS = re.compile(r"error|timestep too small|aborted|no simulations run|fatal", re.IGNORECASE)
+TEMP_LINE = re.compile(r"^Doing analysis at TEMP = (\S+)", re.MULTILINE)
+
+
+class BenchError(Exception):
+    pass
+
+
+def sweep_schedule():
+    """Sweep points as (VIN, load) in the order they are driven."""
+    vin_up = list(SWEEP_VIN)
+    vin_down = list(reversed(SWEEP_VIN))
+    load_up = list(SWEEP_LOAD)
+    load_down = list(reversed(SWEEP_LOAD))
+    low, mid, high = FIXED_VIN
+    none, light, full = FIXED_LOAD
+
+    # walk the range without large jumps
+    points = [(vin, none) for vin in vin_up]
+    points += [(high, load) for load in load_up]
+    points += [(vin, full) for vin in vin_down]
+    points += [(low, load) for load in load_down]
+    points += [(mid, load) for load in load_up]
+    points += [(vin, light) for vin in vin_up]
+
+    # drop repeats of the point just before
+    unique = [points[0]]
+    for point in points[1:]:
+        if point != unique[-1]:
+            unique.append(point)
+    return unique
+
+
+def waveforms(schedule):
+    """PWL corners of VIN and load, and the end time of every plateau."""
+    vin_corners = [(0.0, 0.0), (START_RAMP, TRIM_VIN)]
+    load_corners = [(0.0, 0.0), (START_RAMP, TRIM_LOAD)]
+    ends = []
+    now = START_END
+    vin, load = TRIM_VIN, TRIM_LOAD
+
+    # ramp at a fixed slew between plateaus
+    for next_vin, next_load in schedule:
+        steps = max(abs(next_vin - vin) / VIN_STEP, abs(next_load - load) / LOAD_STEP, 1.0)
+        vin_corners.append((now, vin))
+        load_corners.append((now, load))
+        now += EDGE * math.ceil(steps - 1e-9)
+        vin_corners.append((now, next_vin))
+        load_corners.append((now, next_load))
+        now += HOLD
+        ends.append(now)
+        vin, load = next_vin, next_load
+    return vin_corners, load_corners, ends
+
+
+def pwl(corners):
+    return "pwl(" + " ".join(f"{time_point:.9g} {value:.9g}" for time_point, value in corners) + ")"
+
+
+def netlist(header, cells, top, schedule, include_top, vcore):
+    vin_corners, load_corners, _ = waveforms(schedule)
+    lines = [
+        "* sieldo trimmed output",
+        f".include {header}",
+        f".include {cells}",
+    ]
+    if include_top:
+        lines.append(f".include {top}")
+    lines += [
+        "",
+        "* supply and inputs through their source impedances",
+        f"vin vin_src 0 {pwl(vin_corners)}",
+        "rin vin_src vin 0.5",
+        "vref ref_src 0 0.8",
+        "rref ref_src ref 1k",
+        "iib vin ibias 2u",
+        "rib vin ibias 100meg",
+        "",
+        "* trim pins at code 16, one source each for alter",
+        f"vtrim4 trim4_src 0 {vcore:.9g}",
+        "rt4 trim4_src trim4 1k",
+    ]
+    for bit in (3, 2, 1, 0):
+        lines += [f"vtrim{bit} trim{bit}_src 0 0", f"rt{bit} trim{bit}_src trim{bit} 1k"]
+    lines += [
+        "",
+        "xdut vin 0 vout ref ibias trim0 trim1 trim2 trim3 trim4 sieldo",
+        "",
+        "* core load",
+        f"iload vout 0 {pwl(load_corners)}",
+        "rload vout 0 120k",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def trim_settle_lines():
+    # Take V16 from the last time point, because meas rounds to 7 digits and the repeat check needs 1 uV.
+    return [
+        f"option temp={TRIM_TEMP:g}",
+        f"tran {TIME_STEP} {START_END:.9g}",
+        "let v16_final = v(vout)[length(v(vout)) - 1]",
+        f"meas tran v16_before avg v(vout) from={START_END - SETTLE_LOOKBACK - WINDOW:.9g} to={START_END - SETTLE_LOOKBACK:.9g}",
+        "print v16_final v16_before",
+    ]
+
+
+def control_trim():
+    return "\n".join([".control", "set numdgt=12", "save v(vout)", *trim_settle_lines(), ".endc", ".end", ""])
+
+
+def control_sweep(code, vcore, temp, schedule):
+    _, _, ends = waveforms(schedule)
+    lines = [".control", "set numdgt=12", "save v(vout)", *trim_settle_lines()]
+
+    # apply the picked code and the run's temperature
+    lines.append(f"option temp={temp:g}")
+    for bit in range(5):
+        level = vcore if (code >> bit) & 1 else 0.0
+        lines.append(f"alter vtrim{bit} dc = {level:.9g}")
+    lines.append(f"tran {TIME_STEP} {ends[-1]:.9g}")
+
+    # measure every plateau and its settling
+    names = []
+    for index, end in enumerate(ends):
+        lines.append(f"meas tran sweep_{index:03d} avg v(vout) from={end - WINDOW:.9g} to={end:.9g}")
+        lines.append(f"meas tran before_{index:03d} avg v(vout) from={end - SETTLE_LOOKBACK - WINDOW:.9g} "
+                     f"to={end - SETTLE_LOOKBACK:.9g}")
+        names += [f"sweep_{index:03d}", f"before_{index:03d}"]
+    for first in range(0, len(names), 20):
+        lines.append("print " + " ".join(names[first:first + 20]))
+    lines += [".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def parse_values(text, names):
+    """Values printed by ngspice as 'name = number', each exactly once."""
+    wanted = set(names)
+    found = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) != 3 or fields[1] != "=" or fields[0] not in wanted:
+            continue
+        name, value = fields[0], fields[2]
+        if name in found:
+            raise BenchError(f"{name} is printed twice")
+        if not re.fullmatch(NUMBER, value):
+            raise BenchError(f"{name} is not a number: {value!r}")
+        number = float(value)
+        if not math.isfinite(number):
+            raise BenchError(f"{name} is not finite: {value!r}")
+        found[name] = number
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise BenchError(f"missing from the ngspice output: {', '.join(missing[:5])}"
+                         + (f" and {len(missing) - 5} more" if len(missing) > 5 else ""))
+    return found
+
+
+def check_log(text, expected_temps):
+    """Fail on any ngspice error, and return the temperature of every analysis."""
+    for line in text.splitlines():
+        if LOG_FAULTS.search(line):
+            raise BenchError(f"ngspice reported: {line.strip()}")
+    temps = [float(value) for value in TEMP_LINE.findall(text)]
+    if len(temps) != len(expected_temps) or any(abs(a - b) > 1e-6 for a, b in zip(temps, expected_temps)):
+        raise BenchError(f"analyses ran at {temps} C, expected {list(expected_temps)} C")
+    return temps
+
+
+def check_settled(pairs, limit=SETTLE_LIMIT):
+    """Largest change over the settling look-back; fails above the limit."""
+    if not pairs:
+        raise BenchError("no plateau to check for settling")
+    worst = max(abs(final - before) for final, before in pairs)
+    if worst > limit:
+        raise BenchError(f"output still moving by {worst * 1e6:.1f} uV at a plateau end (limit {limit * 1e6:.0f} uV)")
+    return worst
+
+
+def check_repeat(first, again, limit=REPEAT_LIMIT):
+    delta = abs(again - first)
+    if delta > limit:
+        raise BenchError(f"code 16 at 25 C reads {again:.9f} V in run 2 against {first:.9f} V in run 1 "
+                         f"({delta * 1e6:.2f} uV apart, limit {limit * 1e6:.0f} uV), so the mismatch draw changed")
+    return delta
+
+
+def worst_point(points, target=TARGET_VOLTS):
+    """(error in %, VIN, load) of the point farthest from the target."""
+    if not points:
+        raise BenchError("the sweep has no points")
+    worst = None
+    for vin, load, vout in points:
+        if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in (vin, load, vout)):
+            raise BenchError(f"garbled sweep point: {(vin, load, vout)!r}")
+        error = abs(vout - target) / target * 100
+        if worst is None or error > worst[0]:
+            worst = (error, vin, load)
+    return worst
+
+
+def environment():
+    values = {}
+    for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP", "SIGNOFF_VCORE"):
+        value = os.environ.get(key, "").strip()
+        if not value:
+            raise BenchError(f"{key} is not set; run this bench through signoff")
+        values[key] = value
+    for key in ("SIGNOFF_TEMP", "SIGNOFF_VCORE"):
+        if not re.fullmatch(NUMBER, values[key]):
+            raise BenchError(f"{key} is not a number: {values[key]!r}")
+    for key in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST"):
+        if not Path(values[key]).is_file():
+            raise BenchError(f"{key} names no file: {values[key]}")
+    return values
+
+
+def run_ngspice(deck, folder, name):
+    path = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    path.write_text(deck)
+    cpu_before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log, "w") as handle:
+        result = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+    cpu_after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (cpu_after.ru_utime + cpu_after.ru_stime) - (cpu_before.ru_utime + cpu_before.ru_stime)
+    print(f"{name}: ngspice used {cpu:.1f} s of CPU, log in {log}", flush=True)
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited with {result.returncode} on {path}")
+    return log.read_text(errors="replace")
+
+
+def header_temp(header):
+    match = re.search(r"^\s*\.temp\s+(\S+)", header.read_text(), re.MULTILINE | re.IGNORECASE)
+    return match.group(1) if match else "none"
+
+
+def main():
+    env = environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    header = Path(env["SIGNOFF_HEADER"])
+    cells = Path(env["SIGNOFF_NETLIST"])
+    top = ROOT / "cells" / "sieldo.spice"
+    temp = float(env["SIGNOFF_TEMP"])
+    vcore = float(env["SIGNOFF_VCORE"])
+    print(f"corner {os.environ.get('SIGNOFF_CORNER', '?')}, run temperature {temp:g} C, "
+          f"header .temp {header_temp(header)}, vcore {vcore:g} V, seed {os.environ.get('SIGNOFF_SEED') or 'none'}",
+          flush=True)
+
+    # include the top cell unless the netlist already has it
+    include_top = not re.search(r"^\s*\.subckt\s+sieldo\s", cells.read_text(), re.MULTILINE | re.IGNORECASE)
+    schedule = sweep_schedule()
+    circuit = netlist(header, cells, top, schedule, include_top, vcore)
+
+    # run 1: code 16 at 25 C, 2.5 V, 1 mA
+    print(f"run 1: code {MEASURED_CODE} at {TRIM_TEMP:g} C, {TRIM_VIN} V, {TRIM_LOAD * 1e3:g} mA", flush=True)
+    text = run_ngspice(circuit + control_trim(), folder, "run1")
+    temps = check_log(text, [TRIM_TEMP])
+    print(f"run 1: analysis at {temps[0]:g} C", flush=True)
+    values = parse_values(text, ["v16_final", "v16_before"])
+    check_settled([(values["v16_final"], values["v16_before"])])
+    v16 = values["v16_final"]
+
+    # pick the code
+    result = pick_code(v16)
+    print(result.message, flush=True)
+    if result.clamped:
+        print(f"note: {result.message}", flush=True)
+
+    # run 2: the same measurement again, then the sweep at the run's temperature
+    print(f"run 2: code {MEASURED_CODE} again at {TRIM_TEMP:g} C, then code {result.code} over "
+          f"{len(schedule)} plateaus at {temp:g} C", flush=True)
+    text = run_ngspice(circuit + control_sweep(result.code, vcore, temp, schedule), folder, "run2")
+    temps = check_log(text, [TRIM_TEMP, temp])
+    print(f"run 2: analyses at {temps[0]:g} C and {temps[1]:g} C", flush=True)
+    names = [f"{kind}_{index:03d}" for index in range(len(schedule)) for kind in ("sweep", "before")]
+    delta = check_repeat(v16, parse_values(text, ["v16_final"])["v16_final"])
+    print(f"run 2: code 16 repeats within {delta * 1e6:.3f} uV", flush=True)
+    sweep = parse_values(text, names)
+    settled = check_settled([(sweep[f"sweep_{index:03d}"], sweep[f"before_{index:03d}"])
+                             for index in range(len(schedule))])
+    print(f"run 2: every plateau settled within {settled * 1e6:.1f} uV", flush=True)
+    points = [(vin, load, sweep[f"sweep_{index:03d}"]) for index, (vin, load) in enumerate(schedule)]
+    error, worst_vin, worst_load = worst_point(points)
+
+    # figures
+    print(f"trim_code = {result.code}")
+    print(f"v16 = {v16:.9f}")
+    print(f"v16_repeat_uv = {delta * 1e6:.3f}")
+    print(f"vout_error_pct = {error:.5f}")
+    print(f"worst_vin = {worst_vin:.2f}")
+    print(f"worst_load_ma = {worst_load * 1e3:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (BenchError, ValueError, OSError) as error:
+        print(f"trimmed: {error}", file=sys.stderr, flush=True)
+        sys.exit(1)

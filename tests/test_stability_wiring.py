@@ -1,0 +1,133 @@
+# Stability deck wiring against the top level
+
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+TOP = ROOT / "cells" / "sieldo.spice"
+DECK = ROOT / "benches" / "stability.sp"
+PORTS = {"error_amp": 8, "comp_cap": 2, "pass_device": 3, "trim_divider": 8, "output_cap": 2}
+
+
+def logical_lines(text):
+    """SPICE lines with continuations joined and comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def elements(text, subcircuit=None, skip_title=False):
+    """Element lines by name, from one subcircuit or from the top level."""
+    found = {}
+    inside = None
+    lines = logical_lines(text)
+    if skip_title:
+        lines = lines[1:]
+    for line in lines:
+        fields = line.split()
+        keyword = fields[0].lower()
+        if keyword == ".subckt":
+            inside = fields[1].lower()
+        elif keyword == ".ends":
+            inside = None
+        elif keyword == ".control":
+            break
+        elif not keyword.startswith(".") and inside == (subcircuit.lower() if subcircuit else None):
+            found[keyword] = [field.lower() for field in fields[1:]]
+    return found
+
+
+def leaf_instances(found):
+    """Leaf block instances as name: (cell, nodes)."""
+    instances = {}
+    for name, fields in found.items():
+        if not name.startswith("x"):
+            continue
+        nodes = [field for field in fields if "=" not in field]
+        cell = nodes.pop()
+        if cell not in PORTS:
+            raise AssertionError(f"{name} instantiates {cell}, which is not a leaf block")
+        if len(nodes) != PORTS[cell]:
+            raise AssertionError(f"{name} has {len(nodes)} nodes, {cell} has {PORTS[cell]} ports")
+        instances[name] = (cell, nodes)
+    return instances
+
+
+def check_deck(top_text, deck_text):
+    """Raise AssertionError where the deck's wiring differs from the top level."""
+    top = leaf_instances(elements(top_text, "sieldo"))
+    deck_elements = elements(deck_text, skip_title=True)
+    deck = leaf_instances(deck_elements)
+    assert set(deck) == set(top), f"instances differ: deck {sorted(deck)}, top level {sorted(top)}"
+
+    # find the probe and its two sides
+    assert "vprobe" in deck_elements, "no vprobe in the deck"
+    amp_side, pass_side, *value = deck_elements["vprobe"]
+    assert value[:2] == ["dc", "0"], f"vprobe is not 0 V DC: {' '.join(value)}"
+    assert amp_side != pass_side, "vprobe is shorted"
+
+    # map the deck's nodes back to the top level's names
+    rename = {"0": "vss", amp_side: "gate", pass_side: "gate"}
+    for name, (cell, nodes) in top.items():
+        deck_cell, deck_nodes = deck[name]
+        assert deck_cell == cell, f"{name} is {deck_cell} in the deck, {cell} in the top level"
+        mapped = [rename.get(node, node) for node in deck_nodes]
+        assert mapped == nodes, f"{name} wired {' '.join(deck_nodes)}, top level {' '.join(nodes)}"
+
+    # check that the probe sits in series between amplifier and pass gate
+    amp_gate = deck["xamp"][1][5]
+    pass_gate = deck["xpass"][1][1]
+    assert (amp_gate, pass_gate) == (amp_side, pass_side), (
+        f"vprobe runs {amp_side} to {pass_side}, amplifier output on {amp_gate}, pass gate on {pass_gate}")
+    touching = sorted(name for name, (_, nodes) in deck.items() if amp_side in nodes or pass_side in nodes)
+    assert touching == ["xamp", "xpass"], f"probe nodes also reach {touching}"
+
+    # check that the current is injected into the pass side
+    assert "iprobe" in deck_elements, "no iprobe in the deck"
+    assert deck_elements["iprobe"][:2] == ["0", pass_side], "iprobe does not inject into the pass side"
+
+
+def test_deck_matches_top_level():
+    print(f"comparing {DECK.name} with {TOP.name}")
+    check_deck(TOP.read_text(), DECK.read_text())
+
+
+def test_swapped_nodes_are_caught():
+    deck = DECK.read_text()
+    line = "xcc comp vout comp_cap"
+    assert line in deck
+    with pytest.raises(AssertionError, match="xcc wired"):
+        check_deck(TOP.read_text(), deck.replace(line, "xcc vout comp comp_cap"))
+
+
+def test_swapped_trim_bits_are_caught():
+    deck = DECK.read_text()
+    line = "xdiv vout 0 fb trim0 trim1 trim2 trim3 trim4 trim_divider"
+    assert line in deck
+    with pytest.raises(AssertionError, match="xdiv wired"):
+        check_deck(TOP.read_text(), deck.replace(line, "xdiv vout 0 fb trim4 trim1 trim2 trim3 trim0 trim_divider"))
+
+
+def test_probe_beside_the_gate_net_is_caught():
+    # amplifier moved onto the pass side, so the probe no longer breaks the loop
+    deck = DECK.read_text()
+    line = "xamp vin 0 ibias ref fb gate_amp comp vout error_amp"
+    assert line in deck
+    with pytest.raises(AssertionError, match="vprobe runs"):
+        check_deck(TOP.read_text(), deck.replace(line, "xamp vin 0 ibias ref fb gate comp vout error_amp"))
+
+
+def test_reversed_injection_is_caught():
+    deck = DECK.read_text()
+    line = "iprobe 0 gate dc 0 ac 0"
+    assert line in deck
+    with pytest.raises(AssertionError, match="iprobe"):
+        check_deck(TOP.read_text(), deck.replace(line, "iprobe gate 0 dc 0 ac 0"))

@@ -1,0 +1,234 @@
+# Trimmed bench tests
+
+import importlib.util
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "trimmed"
+
+spec = importlib.util.spec_from_file_location("trimmed", ROOT / "benches" / "trimmed.py")
+trimmed = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(trimmed)
+BenchError = trimmed.BenchError
+
+SHORT_NAMES = ["sweep_000", "before_000", "sweep_001", "before_001", "sweep_002", "before_002"]
+
+
+# parsing
+
+def test_parse_reads_print_lines_and_skips_meas_lines():
+    print("parsing run2_short.log")
+    values = trimmed.parse_values((CASES / "run2_short.log").read_text(), SHORT_NAMES + ["v16_final"])
+    assert values["v16_final"] == 1.200914009809
+    assert values["sweep_000"] == 1.20391
+    assert values["before_000"] == 1.203909
+    assert values["sweep_002"] == 1.201448
+
+
+def test_parse_fails_on_a_missing_name():
+    print("parsing with a name that is not printed")
+    with pytest.raises(BenchError, match="missing.*sweep_003"):
+        trimmed.parse_values((CASES / "run2_short.log").read_text(), SHORT_NAMES + ["sweep_003"])
+
+
+def test_parse_fails_on_empty_output():
+    print("parsing an empty log")
+    with pytest.raises(BenchError, match="missing"):
+        trimmed.parse_values("", ["v16_final"])
+
+
+def test_parse_fails_on_a_name_printed_twice():
+    print("parsing a value printed twice")
+    text = "v16_final = 1.2\nv16_final = 1.3\n"
+    with pytest.raises(BenchError, match="twice"):
+        trimmed.parse_values(text, ["v16_final"])
+
+
+@pytest.mark.parametrize("value", ["1.2.3", "1.2e", "abc", "nan", "inf", "1,2"])
+def test_parse_fails_on_a_garbled_value(value):
+    print(f"parsing v16_final = {value}")
+    with pytest.raises(BenchError, match="v16_final"):
+        trimmed.parse_values(f"v16_final = {value}\n", ["v16_final"])
+
+
+# log checks
+
+def test_log_gives_the_temperature_of_each_analysis():
+    print("reading the analysis temperatures of run2_short.log")
+    temps = trimmed.check_log((CASES / "run2_short.log").read_text(), [25.0, -20.0])
+    assert temps == [25.0, -20.0]
+
+
+@pytest.mark.parametrize("expected", [[-20.0, 25.0], [25.0], [25.0, -20.0, 85.0], [25.0, 85.0]])
+def test_log_fails_on_other_temperatures(expected):
+    print(f"expecting {expected} C from run2_short.log")
+    with pytest.raises(BenchError, match="analyses ran at"):
+        trimmed.check_log((CASES / "run2_short.log").read_text(), expected)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("run2_timestep.log", "Timestep too small"),
+    ("run2_meas_failed.log", "Error: measure"),
+])
+def test_log_fails_on_an_ngspice_error(case, message):
+    print(f"checking {case}")
+    with pytest.raises(BenchError, match=message):
+        trimmed.check_log((CASES / case).read_text(), [25.0, -20.0])
+
+
+# worst point
+
+def test_worst_point_known_answer():
+    # 1.206 V is 6 mV over 1.2 V, which is 0.5%
+    print("picking the worst of three points")
+    points = [(1.6, 0.0, 1.206), (2.5, 1e-3, 1.2009), (3.6, 10e-3, 1.1994)]
+    error, vin, load = trimmed.worst_point(points)
+    assert error == pytest.approx(0.5, abs=1e-9)
+    assert (vin, load) == (1.6, 0.0)
+
+
+@pytest.mark.parametrize("points", [
+    [(1.6, 0.0, 1.206), (3.6, 10e-3, 1.1928)],
+    [(3.6, 10e-3, 1.1928), (1.6, 0.0, 1.206)],
+])
+def test_worst_point_low_side_in_both_orders(points):
+    # 1.1928 V is 7.2 mV under 1.2 V (0.6%), worse than 6 mV over
+    print(f"picking the worst of {points}")
+    error, vin, load = trimmed.worst_point(points)
+    assert error == pytest.approx(0.6, abs=1e-9)
+    assert (vin, load) == (3.6, 10e-3)
+
+
+@pytest.mark.parametrize("points", [
+    [(1.6, 0.0, 1.2012), (2.5, 5e-3, 1.2030)],
+    [(2.5, 5e-3, 1.2030), (1.6, 0.0, 1.2012)],
+])
+def test_worst_point_high_side_in_both_orders(points):
+    print(f"picking the worst of {points}")
+    error, vin, load = trimmed.worst_point(points)
+    assert error == pytest.approx(0.25, abs=1e-9)
+    assert (vin, load) == (2.5, 5e-3)
+
+
+@pytest.mark.parametrize("points", [[], [(1.6, 0.0, math.nan)], [(1.6, None, 1.2)], [(1.6, 0.0, "1.2")]])
+def test_worst_point_fails_on_bad_input(points):
+    print(f"picking the worst of {points!r}")
+    with pytest.raises(BenchError):
+        trimmed.worst_point(points)
+
+
+# settling and repeat checks
+
+@pytest.mark.parametrize("pairs", [
+    [(1.2, 1.2000015), (1.2, 1.2000050)],
+    [(1.2, 1.2000050), (1.2, 1.2000015)],
+])
+def test_settled_reports_the_largest_change_in_both_orders(pairs):
+    print(f"checking settling of {pairs}")
+    assert trimmed.check_settled(pairs) == pytest.approx(5e-6, abs=1e-12)
+
+
+@pytest.mark.parametrize("pairs", [
+    [(1.2, 1.2000015), (1.2, 1.20003)],
+    [(1.20003, 1.2), (1.2, 1.2000015)],
+])
+def test_settled_fails_on_a_moving_plateau(pairs):
+    print(f"checking settling of {pairs}")
+    with pytest.raises(BenchError, match="still moving"):
+        trimmed.check_settled(pairs)
+
+
+def test_settled_fails_without_plateaus():
+    print("checking settling of nothing")
+    with pytest.raises(BenchError):
+        trimmed.check_settled([])
+
+
+def test_repeat_within_a_microvolt_passes():
+    print("checking a repeat 0.5 uV apart")
+    assert trimmed.check_repeat(1.2009140, 1.2009145) == pytest.approx(0.5e-6, abs=1e-12)
+
+
+@pytest.mark.parametrize("first, again", [(1.2009140, 1.2009155), (1.2009155, 1.2009140)])
+def test_repeat_beyond_a_microvolt_fails_in_both_directions(first, again):
+    print(f"checking a repeat of {first} V as {again} V")
+    with pytest.raises(BenchError, match="mismatch draw changed"):
+        trimmed.check_repeat(first, again)
+
+
+# sweep schedule and deck
+
+def test_schedule_covers_the_range():
+    print("checking the sweep schedule")
+    schedule = trimmed.sweep_schedule()
+    for load in (0.0, 1e-3, 10e-3):
+        assert {vin for vin, point_load in schedule if point_load == load} >= set(trimmed.SWEEP_VIN)
+    for vin in (1.6, 2.5, 3.6):
+        assert {load for point_vin, load in schedule if point_vin == vin} >= set(trimmed.SWEEP_LOAD)
+    assert min(vin for vin, _ in schedule) == 1.6
+    assert max(vin for vin, _ in schedule) == 3.6
+    assert min(load for _, load in schedule) == 0.0
+    assert max(load for _, load in schedule) == 10e-3
+    assert all(first != second for first, second in zip(schedule, schedule[1:]))
+
+
+def test_waveforms_known_plateau():
+    # from 2.5 V, 1 mA to 1.6 V, 0 mA is 9 VIN steps, so 9 us of edge and 6 us of hold after 100 us
+    print("checking the first plateau")
+    vin_corners, load_corners, ends = trimmed.waveforms([(1.6, 0.0), (1.7, 0.0)])
+    assert ends[0] == pytest.approx(115e-6, abs=1e-12)
+    assert ends[1] == pytest.approx(122e-6, abs=1e-12)
+    assert vin_corners[2:4] == [(pytest.approx(100e-6), 2.5), (pytest.approx(109e-6), 1.6)]
+    assert load_corners[2:4] == [(pytest.approx(100e-6), 1e-3), (pytest.approx(109e-6), 0.0)]
+    times = [time_point for time_point, _ in vin_corners]
+    assert all(later > earlier for earlier, later in zip(times, times[1:]))
+
+
+def test_sweep_control_sets_the_code_bits():
+    # code 12 is 01100, so TRIM3 and TRIM2 are high
+    print("checking the alter lines for code 12")
+    control = trimmed.control_sweep(12, 1.08, -20.0, [(1.6, 0.0)])
+    assert "alter vtrim0 dc = 0\n" in control
+    assert "alter vtrim1 dc = 0\n" in control
+    assert "alter vtrim2 dc = 1.08\n" in control
+    assert "alter vtrim3 dc = 1.08\n" in control
+    assert "alter vtrim4 dc = 0\n" in control
+    assert control.index("option temp=25") < control.index("option temp=-20") < control.index("alter vtrim0")
+
+
+def test_netlist_drives_code_16():
+    print("checking the trim sources of the netlist")
+    text = trimmed.netlist("h.spice", "c.spice", "top.spice", [(1.6, 0.0)], True, 1.2)
+    assert "vtrim4 trim4_src 0 1.2\n" in text
+    for bit in range(4):
+        assert f"vtrim{bit} trim{bit}_src 0 0\n" in text
+    assert ".include top.spice" in text
+    assert ".include top.spice" not in trimmed.netlist("h.spice", "c.spice", "top.spice", [(1.6, 0.0)], False, 1.2)
+
+
+# environment
+
+def test_bench_without_signoff_environment_fails(tmp_path):
+    print("running the bench with no SIGNOFF variables")
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "trimmed.py")], cwd=ROOT,
+                            env={"PATH": "/usr/bin:/bin"}, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "SIGNOFF_DIR is not set" in result.stderr
+
+
+def test_bench_with_a_garbled_temperature_fails(monkeypatch, tmp_path):
+    print("checking a garbled SIGNOFF_TEMP")
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(header))
+    monkeypatch.setenv("SIGNOFF_VCORE", "1.2")
+    monkeypatch.setenv("SIGNOFF_TEMP", "hot")
+    with pytest.raises(BenchError, match="SIGNOFF_TEMP is not a number"):
+        trimmed.environment()
