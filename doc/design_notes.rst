@@ -1,0 +1,86 @@
+Design notes
+============
+
+Each note below records a failure met while the first cut of sieldo was built, its cause and
+the fix. Figures come from the schematic in ngspice, through ``signoff sim signoff/sieldo.toml
+BENCH`` or the whole ``signoff run signoff/sieldo.toml``, as named in each note.
+
+Operating point of the whole circuit
+------------------------------------
+
+The first stability and noise runs spent many minutes in gmin stepping and then fell back to
+source stepping. The closed loop has a high-gain path through 600 divider units, and the default
+iteration limit gave up before the Newton solve found the regulating point.
+
+Every AC and noise bench now sets ``.nodeset`` on VOUT, ``fb`` and the pass gate near their
+regulating values, and the sign-off options raise ``itl1`` to 400. The stability bench then
+takes one to two minutes for its six corner and supply points. The ``trimmed`` bench holds each VIN and
+load point as a plateau of one transient, because a DC sweep stopped 40 uV short of the
+transient's settled output and a changed draw could not have been told from that error.
+
+Headroom of the input pair at VIN 1.6 V, fast_hot
+--------------------------------------------------
+
+The first mirror to VIN was 16/2 per side. At VIN 1.6 V and 85 C its Vsg took the drain of the
+diode-side cascode so low that the lv pair left saturation, and the trimmed output at 85 C erred
+by 1.25% (typical) and 1.79% (slow_cold), both at VIN 1.6 V and no load (``signoff sim
+signoff/sieldo.toml trimmed``, first cut).
+
+The mirror is now 48/1 per side, which lowers Vsg at 16 uA and gives back the headroom.
+
+Phase margin at full load
+-------------------------
+
+With the plan's sizes (tail 18 uA, 8 uA cascode sinks, Cc 15 pF, 60/0.5 cascodes) the stability
+bench read 46.3 deg at no load and 32.5 deg at 10 mA. The main loop was fine, but at 10 mA the
+local loop from VOUT through Cc, the output-side cascode and the pass gate crosses near 25 to
+30 MHz, where the pole at ``comp`` (Cc in series with the cascode's 1/gm and the capacitance of
+the sink, the pair and the cascode's own source) takes its phase.
+
+The attempts, all schematic, worst point over typical, slow_cold and fast_hot at VIN 1.6 and
+3.6 V, from ``signoff sim signoff/sieldo.toml stability``:
+
+========================================================  =========  ===========
+Change                                                    0 mA deg   10 mA deg
+========================================================  =========  ===========
+Plan's sizes                                              46.3       32.5
+Cc 10 pF                                                  not kept   under 45
+Extra gate to VIN capacitance                             not kept   under 45
+Cc 7.5 pF                                                 not kept   under 45
+Cc 5 pF                                                   32 to 40   under 45
+Tail 10 uA, sinks 12 uA, Cc 15 pF                         not kept   under 45
+Sinks 12 uA, Cc 7.5 pF, cascodes 60/0.5                   56.3       43.3
+Sinks 16 uA, Cc 7.5 pF                                    55.5       42.3
+Sinks 16 uA, Cc 6.5 pF                                    51.3       44.7
+Sinks 12 uA, Cc 6.5 pF, cascodes 60/0.5                   50.0       45.4
+Sinks 12 uA, Cc 6.5 pF, cascodes 30/0.5                   49.0       47.5
+Sinks 12 uA, Cc 6.0 pF, cascodes 60/0.5                   47.8       46.8
+Sinks 12 uA, Cc 6.5 pF, cascodes 20/0.5, replica 2.5/0.5  48.2       49.0
+========================================================  =========  ===========
+
+The last row is the design. The tail is 10 uA (4 uA a side and 2 uA for the cascode gate stack)
+and each cascode carries 16 uA, so gmc/gm1 is near 4.5 (``signoff sim signoff/sieldo.toml
+amp_gm``, typical: 74 uS and 333 uS). The narrow cascode puts less capacitance on ``comp``, and
+Cc of 6.5 pF balances the local loop's crossover against the main loop's margin at no load. The
+replica in the gate stack is 1/8 of the cascode's width at 2 uA, so it sets the cascodes' Vgs.
+With 30/0.5 cascodes and their 3.75/0.5 replica, and also with Cc at 7 pF, the operating point
+at slow_cold, VIN 1.6 V, had not converged after four and a half minutes, and those runs were
+stopped. The chosen sizes converge at every point in seconds. The input pair runs at 4 uA in
+weak inversion, so gm1 is about half of the plan's 150 uS, which the lower Cc needs for the
+same no-load crossover.
+
+Overshoot during start-up
+-------------------------
+
+With the first cut, VOUT rose to 1.59 to 1.64 V during the 10 us VIN ramp before the loop took
+hold (``signoff sim signoff/sieldo.toml startup``). The retuned amplifier peaks at 1.29 V at
+typical. The cause has not been analysed yet. The start-up row judges only the settled output,
+so the peak is printed as ``vout_peak`` and must be given in the datasheet as a condition for
+the load. No fix is in this cut.
+
+Devices over their rating at fast_hot
+-------------------------------------
+
+The ``make soa`` target runs the ``soa`` bench at fast_hot with the kit's SWSOA switch on and
+lists the devices whose warnings name a voltage over rating, with the largest value seen. The
+list below is copied from ``build/soa/devices.txt``.
