@@ -1,11 +1,6 @@
 sieldo trim selector path and fb pole
 .csparam trim_high = {vcore}
 
-* pull every node to ground through 1 Tohm
-* Without it the operating point of the open-loop amplifier falls back to source stepping and takes minutes per code.
-* It adds 1 pS at each node, the size of the default gmin, against about 18 uS into fb.
-.option rshunt=1e12
-
 * supply and inputs through their source impedances
 vin vin_src 0 {vdd}
 rin vin_src vin 0.5

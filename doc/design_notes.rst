@@ -13,7 +13,15 @@ source stepping. The closed loop has a high-gain path through 600 divider units,
 iteration limit gave up before the Newton solve found the regulating point.
 
 Every AC and noise bench now sets ``.nodeset`` on VOUT, ``fb`` and the pass gate near their
-regulating values, and the sign-off options raise ``itl1`` to 400. The stability bench then
+regulating values, and the sign-off options raise ``itl1`` to 400.
+
+That was not enough at slow_cold. The supply-rejection run at slow_cold, VIN 1.8 V, still
+failed gmin and source stepping and was in its transient operating point after 13 minutes, with
+a missing pivot reported in the divider. The nodes of the selector tree between off switches
+are held only by subthreshold leakage, which is near zero at -20 C, so the matrix is nearly
+singular there. The sign-off options now add ``rshunt=1e12``, 1 pS from every node to ground,
+which is the size of the default gmin and small against the 18 uS into ``fb``. The same run then
+converged by dynamic gmin stepping and finished in under 90 s with 55.4 dB. The stability bench then
 takes one to two minutes for its six corner and supply points. The ``trimmed`` bench holds each VIN and
 load point as a plateau of one transient, because a DC sweep stopped 40 uV short of the
 transient's settled output and a changed draw could not have been told from that error.
@@ -69,6 +77,39 @@ stopped. The chosen sizes converge at every point in seconds. The input pair run
 weak inversion, so gm1 is about half of the plan's 150 uS, which the lower Cc needs for the
 same no-load crossover.
 
+Output noise after the retune
+-----------------------------
+
+The retune raised the output noise at typical from 47.0 to 81.9 uVrms (``signoff sim
+signoff/sieldo.toml noise --corner typical``), against the stretch goal of 60 uVrms. The
+bench's listing puts about two thirds of the noise power in the flicker noise of the two
+12 uA cascode sinks and a quarter in the 48/1 mirror. Both carry the cascode current, which is
+not divided by the pair's gm when it reaches the output.
+
+One trial gave the sinks their own 2 uA reference diode at L = 4 um (6/4 sinks), which lowered
+the noise to 57.7 uVrms at typical and 69.2 uVrms at fast_hot. The operating point at
+slow_cold, VIN 1.6 V, then failed in the noise bench and took over seven minutes in the
+stability bench, so the trial is not in this cut. The mirror's flicker noise is the next term
+after the sinks.
+
+Floating nodes in the pass-gate pull-up
+---------------------------------------
+
+In the ``trimmed`` bench, 2 of the 60 mismatch runs (typical, -20 C, samples 1 and 28) stopped
+with "timestep too small, trouble with node vin" while VIN ramped from 1.6 to 2.5 V at no load.
+With ``rshunt=1e12`` in the options sample 28 finishes. Sample 1 stops at the same time point
+with ``itl4=40``, with ``rshunt=1e12`` and with 1 nF on VIN.
+
+A DC sweep of VIN for sample 1 at -20 C shows the cause. The eight series devices of the
+pull-up have their gates on VOUT, so in regulation all but the top one are off and the nodes
+between them are held only by leakage. The first of these nodes sits at 1 mV up to VIN 1.75 V
+and then jumps by 1.6 V, and the others jump by 0.1 to 0.2 V at other VIN values. The pass gate
+and VOUT barely move (41 uV), but the transient cannot follow the jumps.
+
+The pull-up must be rebuilt so that every node has a defined DC path in regulation, for
+example a single PMOS switch whose gate is held at VIN while IBIAS flows and pulled low when
+it does not. That change is not in this cut, and the mismatch row stays pending.
+
 Overshoot during start-up
 -------------------------
 
@@ -84,3 +125,26 @@ Devices over their rating at fast_hot
 The ``make soa`` target runs the ``soa`` bench at fast_hot with the kit's SWSOA switch on and
 lists the devices whose warnings name a voltage over rating, with the largest value seen. The
 list below is copied from ``build/soa/devices.txt``.
+The run ramps VIN to 3.6 V and holds the output at no load. The kit's hv models give 3.0 V as
+the limit between gate and any other terminal and 1.6 V between drain or source and bulk.
+
+=====================  ============  ====  =======  ======  ========
+Device                 Model         Pair  Limit V  Worst   Warnings
+=====================  ============  ====  =======  ======  ========
+xamp.xm3               sg13_hv_nmos  Vdb   1.60     2.960   11657
+xamp.xm4               sg13_hv_nmos  Vdb   1.60     3.302   11795
+xamp.xmb0              sg13_hv_nmos  Vdb   1.60     3.488   1
+xamp.xmb0              sg13_hv_nmos  Vgb   3.00     3.488   1
+xamp.xmb0              sg13_hv_nmos  Vsb   1.60     -2.463  3
+xamp.xmb1              sg13_hv_nmos  Vdb   1.60     2.627   11531
+xamp.xmp2              sg13_hv_pmos  Vdb   1.60     2.174   11370
+xpass.xp1 to xp15      sg13_hv_pmos  Vdb   1.60     2.509   11434
+=====================  ============  ====  =======  ======  ========
+
+Every entry with about 11,500 warnings holds for the whole run in regulation. These are the
+drain junctions of the hv cascodes, of the bias branch and of the pass device, which stand
+off up to VIN by design. The hv devices were chosen for those drains, but the models' 1.6 V
+drain-to-bulk limit flags them, and no gate-to-terminal limit of 3.0 V is exceeded in
+regulation. The IBIAS diode (xmb0) is flagged one to three times during the VIN ramp,
+which has not been looked into yet. The list was made with the first-cut retuned amplifier (``make soa``,
+schematic, fast_hot) before ``rshunt`` was added to the options.
