@@ -41,15 +41,11 @@ xm6 gate d1 vin vin sg13_hv_pmos w=48u l=1u ng=4 as=10.9p ad=8.2p ps=60.8u pd=40
 xmb2 vout ibias vss vss sg13_hv_nmos w=64u l=1u ng=16 as=19.5p ad=19.5p ps=140u pd=140u
 
 * pull-up holding the pass device off without IBIAS
-* Eight long devices in series keep it near 0.15 uA at VIN 3.6 V, so its share of the input offset stays under 1 mV.
-xmu1 gate vout u1 vin sg13_hv_pmos w=0.3u l=10u
-xmu2 u1 vout u2 vin sg13_hv_pmos w=0.3u l=10u
-xmu3 u2 vout u3 vin sg13_hv_pmos w=0.3u l=10u
-xmu4 u3 vout u4 vin sg13_hv_pmos w=0.3u l=10u
-xmu5 u4 vout u5 vin sg13_hv_pmos w=0.3u l=10u
-xmu6 u5 vout u6 vin sg13_hv_pmos w=0.3u l=10u
-xmu7 u6 vout u7 vin sg13_hv_pmos w=0.3u l=10u
-xmu8 u7 vout vin vin sg13_hv_pmos w=0.3u l=10u
+* en sits near VIN while IBIAS flows and falls to VSS through xre when it does not, so xmu is either firmly off or firmly on.
+* 2.4 Mohm of rhigh (1.8 Mohm at its low corner) lets the 2 uA from xmp4 hold en within 0.3 V of VIN up to 3.6 V.
+xmp4 en pb vin vin sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xre en vss vss rhigh w=0.5u l=100u b=7
+xmu gate en vin vin sg13_hv_pmos w=1u l=1u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * wire loads
 cw_comp comp vss 30f

@@ -106,9 +106,11 @@ between them are held only by leakage. The first of these nodes sits at 1 mV up 
 and then jumps by 1.6 V, and the others jump by 0.1 to 0.2 V at other VIN values. The pass gate
 and VOUT barely move (41 uV), but the transient cannot follow the jumps.
 
-The pull-up must be rebuilt so that every node has a defined DC path in regulation, for
-example a single PMOS switch whose gate is held at VIN while IBIAS flows and pulled low when
-it does not. That change is not in this cut, and the mismatch row stays pending.
+The pull-up is now a single hv PMOS switch (xmu) whose gate ``en`` is held near VIN by 2 uA
+mirrored from IBIAS into 2.4 Mohm of rhigh, and falls to VSS through the rhigh when IBIAS is
+missing. Every node then has a DC path in regulation. Sample 1 runs to the end with the new
+pull-up, the no-bias bench gives 31 uV at VOUT at typical, and the idle current rises from
+79.6 to 81.0 uA (``signoff sim signoff/sieldo.toml no_bias quiescent --corner typical``).
 
 Overshoot during start-up
 -------------------------
