@@ -81,7 +81,9 @@ Output noise after the retune
 -----------------------------
 
 The retune raised the output noise at typical from 47.0 to 81.9 uVrms (``signoff sim
-signoff/sieldo.toml noise --corner typical``), against the stretch goal of 60 uVrms. The
+signoff/sieldo.toml noise --corner typical``), against the stretch goal of 60 uVrms. With the
+pull-up switch the whole run gives 81.8 uVrms at typical, 72.2 at slow_cold and 93.3 at
+fast_hot (``signoff run``, commit 67d8b6b). The
 bench's listing puts about two thirds of the noise power in the flicker noise of the two
 12 uA cascode sinks and a quarter in the 48/1 mirror. Both carry the cascode current, which is
 not divided by the pair's gm when it reaches the output.
@@ -117,7 +119,8 @@ Overshoot during start-up
 
 With the first cut, VOUT rose to 1.59 to 1.64 V during the 10 us VIN ramp before the loop took
 hold (``signoff sim signoff/sieldo.toml startup``). The retuned amplifier peaks at 1.29 V at
-typical. The cause has not been analysed yet. The start-up row judges only the settled output,
+typical, 1.34 V at slow_cold and 1.27 V at fast_hot (``signoff run``, commit 67d8b6b). The cause
+has not been analysed yet. The start-up row judges only the settled output,
 so the peak is printed as ``vout_peak`` and must be given in the datasheet as a condition for
 the load. No fix is in this cut.
 
@@ -133,14 +136,14 @@ the limit between gate and any other terminal and 1.6 V between drain or source 
 =====================  ============  ====  =======  ======  ========
 Device                 Model         Pair  Limit V  Worst   Warnings
 =====================  ============  ====  =======  ======  ========
-xamp.xm3               sg13_hv_nmos  Vdb   1.60     2.960   11657
-xamp.xm4               sg13_hv_nmos  Vdb   1.60     3.302   11795
-xamp.xmb0              sg13_hv_nmos  Vdb   1.60     3.488   1
-xamp.xmb0              sg13_hv_nmos  Vgb   3.00     3.488   1
-xamp.xmb0              sg13_hv_nmos  Vsb   1.60     -2.463  3
-xamp.xmb1              sg13_hv_nmos  Vdb   1.60     2.627   11531
-xamp.xmp2              sg13_hv_pmos  Vdb   1.60     2.174   11370
-xpass.xp1 to xp15      sg13_hv_pmos  Vdb   1.60     2.509   11434
+xamp.xm3               sg13_hv_nmos  Vdb   1.60     2.960   11656
+xamp.xm4               sg13_hv_nmos  Vdb   1.60     3.302   11794
+xamp.xmb0              sg13_hv_nmos  Vdb   1.60     3.494   1
+xamp.xmb0              sg13_hv_nmos  Vgb   3.00     3.494   1
+xamp.xmb0              sg13_hv_nmos  Vsb   1.60     -2.450  3
+xamp.xmb1              sg13_hv_nmos  Vdb   1.60     2.627   11533
+xamp.xmp2              sg13_hv_pmos  Vdb   1.60     2.174   11371
+xpass.xp1 to xp15      sg13_hv_pmos  Vdb   1.60     2.507   11435
 =====================  ============  ====  =======  ======  ========
 
 Every entry with about 11,500 warnings holds for the whole run in regulation. These are the
@@ -148,5 +151,6 @@ drain junctions of the hv cascodes, of the bias branch and of the pass device, w
 off up to VIN by design. The hv devices were chosen for those drains, but the models' 1.6 V
 drain-to-bulk limit flags them, and no gate-to-terminal limit of 3.0 V is exceeded in
 regulation. The IBIAS diode (xmb0) is flagged one to three times during the VIN ramp,
-which has not been looked into yet. The list was made with the first-cut retuned amplifier (``make soa``,
-schematic, fast_hot) before ``rshunt`` was added to the options.
+which has not been looked into yet. The list comes from ``make soa`` (schematic, fast_hot) on the design as
+committed with the pull-up switch. 194 warnings with values beyond the 3.6 V supply came from
+Newton iterations and were dropped.

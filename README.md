@@ -52,12 +52,49 @@ Nothing is drawn yet.
 
 You must drive every TRIM pin. The TRIM inverters run from VOUT, so a floating pin selects some
 tap or joins two, and VOUT stays within the tap string's range of about 4% of 1.2 V. With
-IBIAS missing, the pull-up holds the pass device off and VOUT stays near 0 V (0.2 mV in the
-`no_bias` bench). Below VIN 1.6 V the output is not specified.
+IBIAS missing, the pull-up holds the pass device off and VOUT stays near 0 V (11.7 mV at
+fast_hot in the `no_bias` bench). Below VIN 1.6 V the output is not specified.
 
 ## Results
 
-RESULTS_TABLE
+The table gives the worst figure of each row of the specification over its corners. Every
+figure comes from the schematic, because no block is drawn yet, so the rows that the
+specification judges after extraction are held to the schematic for now. The figures come from
+`signoff run signoff/sieldo.toml`, run on 2026-12-25 on the cells and benches of commit
+67d8b6b. The model row has no bench yet.
+
+| Row | Figure | Limit | Worst corner | From |
+|---|---|---|---|---|
+| vout_error, after trim | 0.49% | at most 1% | fast_hot, 85 C | schematic |
+| vout_error_mismatch, 30 samples | 0.49% | at most 1% | typical, 85 C, sample 20 | schematic |
+| regulation, untrimmed at code 16 | 0.10% | at most 1% | typical | schematic |
+| trim_range_up | 3.90% | at least 3% | slow_cold | schematic |
+| trim_range_down | 3.85% | at least 3% | slow_cold | schematic |
+| trim_step | 0.26% | at most 0.5% | typical | schematic |
+| phase_margin_no_load | 47.7 deg | at least 45 deg | fast_hot, VIN 3.6 V | schematic |
+| phase_margin_full_load | 49.0 deg | at least 45 deg | slow_cold, VIN 1.6 V | schematic |
+| undershoot | 109 mV | at most 150 mV | fast_hot | schematic |
+| psr at 10 kHz | 52.9 dB | at least 40 dB | fast_hot, VIN 1.8 V | schematic |
+| quiescent | 81.0 uA | at most 100 uA | typical, VIN 3.6 V | schematic |
+| startup | 0.18% | at most 1% | fast_hot | schematic |
+| model_agreement | none | at most 2 mV | typical | model (not built) |
+| noise (stretch) | 93.3 uVrms | at most 60 uVrms | fast_hot | schematic |
+
+The design-review benches are not used by a row, so `signoff run` leaves them out. Their
+figures come from `signoff sim signoff/sieldo.toml amp_gm selector no_bias` on the same commit.
+
+| Bench | Figure | Corner |
+|---|---|---|
+| amp_gm | gm1 63.5 to 84.9 uS, gmc/gm1 4.28 to 4.74 | every corner |
+| selector | selected path 17.3 kohm, `fb` pole 11.3 MHz | slow_cold, VIN 1.6 V |
+| no_bias | VOUT 11.7 mV with IBIAS at zero | fast_hot |
+
+During start-up VOUT rises to 1.27 to 1.34 V within the first 9 us before it settles
+(`vout_peak` of the startup bench), and when the load falls from 10 to 0.1 mA in 1 us VOUT
+rises by up to 146 mV (`overshoot_mv` of the load_step bench, fast_hot). Loads on VOUT must
+tolerate both.
+
+The open items are listed in `signoff/pending`, which CI prints.
 
 ## Trim
 
