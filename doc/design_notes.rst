@@ -21,7 +21,12 @@ a missing pivot reported in the divider. The nodes of the selector tree between 
 are held only by subthreshold leakage, which is near zero at -20 C, so the matrix is nearly
 singular there. The sign-off options now add ``rshunt=1e12``, 1 pS from every node to ground,
 which is the size of the default gmin and small against the 18 uS into ``fb``. The same run then
-converged by dynamic gmin stepping and finished in under 90 s with 55.4 dB. The stability bench then
+converged by dynamic gmin stepping and finished in under 90 s with 55.4 dB.
+
+The same option decides whether the planted fault with Cc on the diode-side cascode can be
+caught by the undershoot row. Without it, the load-step run of the fault at typical had not
+finished after 20 minutes and the run was stopped (a time-out is no catch). With it, all three
+corners finish in under two minutes and the undershoot row fails by a factor of 20. The stability bench then
 takes one to two minutes for its six corner and supply points. The ``trimmed`` bench holds each VIN and
 load point as a plateau of one transient, because a DC sweep stopped 40 uV short of the
 transient's settled output and a changed draw could not have been told from that error.

@@ -65,9 +65,9 @@ Findings
    * - 8
      - With Cc on the diode-side cascode the loop oscillates, yet a margin read from the phase at the crossover looks large.
      - serious for CI
-     - The phase-margin measurement fails when the return ratio's phase rises above its low-frequency value. The fault names the phase-margin row at 10 mA, see below.
+     - The fault names ``spec:undershoot``. The phase-margin measurement fails when the return ratio's phase rises above its low-frequency value.
      - faults check; phase-margin test on a return ratio with a right-half-plane pole
-     - caught, -136.4 deg at slow_cold, VIN 1.6 V; the test passes
+     - caught, 3758 mV at fast_hot (the output swings below VSS); the stability bench reads -121.6 to -136.4 deg at 10 mA with the fault (faults check of the run on 67d8b6b, when the fault named that row); the test passes
    * - 9
      - hv devices over the kit's 3.0 V warning at VIN 3.6 V in VIN-level inverters and transmission gates.
      - serious for lifetime
@@ -103,9 +103,3 @@ not.
 
 Neither change has been reviewed in the same way as the plan, and the pending list keeps that
 open.
-
-The planted fault with Cc on the diode-side cascode names the phase-margin row at 10 mA in
-place of the undershoot row. With the fault, one load-step transient at typical had not
-finished after 20 minutes of CPU time (the kit's models took about 0.4 s a time point), so the
-undershoot row could not catch the fault within a run's time limit, and a time-out is no catch.
-The stability bench reads -130 deg at 10 mA with the fault, at typical, VIN 1.6 and 3.6 V.
