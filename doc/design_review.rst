@@ -81,9 +81,8 @@ Findings
      - no_bias at every corner
      - VOUT 11.7 mV at fast_hot, 31 uV at typical
 
-Figures are from ``signoff run signoff/sieldo.toml`` on the cells and benches of commit
-67d8b6b, except those of amp_gm, selector and no_bias, which no row uses, so they come from
-``signoff sim signoff/sieldo.toml amp_gm selector no_bias`` on the same commit, and those of
+Figures are from ``signoff run signoff/sieldo.toml`` on commit 47d35c5, except those of amp_gm, selector and no_bias, which no row uses, so they come from
+``signoff sim signoff/sieldo.toml amp_gm selector no_bias`` on the same circuit, and those of
 the SWSOA run, which come from ``make soa``.
 
 Changes since the review

@@ -60,8 +60,8 @@ fast_hot in the `no_bias` bench). Below VIN 1.6 V the output is not specified.
 The table gives the worst figure of each row of the specification over its corners. Every
 figure comes from the schematic, because no block is drawn yet, so the rows that the
 specification judges after extraction are held to the schematic for now. The figures come from
-`signoff run signoff/sieldo.toml`, run on 2026-12-25 on the cells and benches of commit
-67d8b6b. The model row has no bench yet.
+`signoff run signoff/sieldo.toml`, run on 2026-12-25 on commit 47d35c5, which ended in SIGNOFF
+OPEN with only the model row failing. The model row has no bench yet.
 
 | Row | Figure | Limit | Worst corner | From |
 |---|---|---|---|---|
@@ -81,7 +81,7 @@ specification judges after extraction are held to the schematic for now. The fig
 | noise (stretch) | 93.3 uVrms | at most 60 uVrms | fast_hot | schematic |
 
 The design-review benches are not used by a row, so `signoff run` leaves them out. Their
-figures come from `signoff sim signoff/sieldo.toml amp_gm selector no_bias` on the same commit.
+figures come from `signoff sim signoff/sieldo.toml amp_gm selector no_bias` on the same circuit.
 
 | Bench | Figure | Corner |
 |---|---|---|
