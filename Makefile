@@ -19,7 +19,7 @@ test: setup
 	$(PYTHON) -m pytest -q tests
 
 # run every configuration whole and stop on FAIL or ERROR
-signoff:
+signoff: setup
 	@mkdir -p build; status=0; for config in $(SIGNOFF_CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config > build/signoff-$$(basename $$config .toml).log 2>&1; code=$$?; \

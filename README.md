@@ -111,7 +111,7 @@ OPEN means that everything that failed is listed in `signoff/pending`.
 | Command | What it does |
 |---|---|
 | `make test` | installs pytest and NumPy where they are missing and runs the Python tests |
-| `make signoff` | runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
+| `make signoff` | installs NumPy where it is missing, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
 | `make soa` | runs the fast_hot SWSOA bench and lists the devices over their rating |
 | `make cells` | regenerates `cells/trim_divider.spice` |
 
