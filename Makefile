@@ -3,23 +3,47 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(CONFIGS))
 
-.PHONY: all setup cells test signoff pending soa clean
+.PHONY: all setup cells layout rules pictures test signoff pending soa review crossings clean
+
+# drawn blocks, one Magic script each
+LAYOUT_CELLS := $(basename $(notdir $(wildcard layout/*.tcl)))
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 all: test signoff
 
 # install the Python test runner where it is missing
 setup:
-	@$(PYTHON) -c "import pytest, numpy" 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir -q pytest numpy
+	@$(PYTHON) -c "import pytest, numpy, klayout.db" 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir -q pytest numpy klayout
 
 # regenerate the typed-out netlists
 cells:
 	$(PYTHON) cells/gen_trim_divider.py
 
+# draw every block into build/gds, then add the layers that Magic leaves out
+layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.tcl layout/finish_gds.py
+	@mkdir -p build/gds/work/$*
+	@echo "== magic $<"
+	@cd build/gds/work/$* && PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< \
+	  </dev/null >magic.log 2>&1 || { tail -n 30 magic.log; exit 1; }
+	@test -s build/gds/work/$*/$*.gds || { echo "magic wrote no $*.gds"; tail -n 30 build/gds/work/$*/magic.log; exit 1; }
+	$(KLAYOUT_PYTHON) layout/finish_gds.py build/gds/work/$*/$*.gds $@
+
+# the project's own check of LU.b and the wide-line spacing on every drawn block
+rules: layout
+	$(KLAYOUT_PYTHON) layout/rules.py $(LAYOUT_CELLS:%=build/gds/%.gds)
+
+# one picture of each drawn block
+pictures: layout
+	@for cell in $(LAYOUT_CELLS); do $(KLAYOUT_PYTHON) layout/plot.py build/gds/$$cell.gds doc/$${cell}_layout.png || exit 1; done
+
 test: setup
 	$(PYTHON) -m pytest -q tests
 
 # run every configuration whole and stop on FAIL or ERROR
-signoff: setup
+signoff: setup layout
 	@mkdir -p build; status=0; for config in $(SIGNOFF_CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config > build/signoff-$$(basename $$config .toml).log 2>&1; code=$$?; \
@@ -34,6 +58,23 @@ signoff: setup
 soa:
 	signoff sim signoff/sieldo.toml soa --corner fast_hot --out build/soa
 	$(PYTHON) benches/soa_list.py build/soa/spec/soa/fast_hot/run.log 3.6 | tee build/soa/devices.txt
+
+# design-review benches on the schematic at every corner, logs in build/review
+REVIEW_CORNERS := typical slow_cold fast_hot
+review:
+	@mkdir -p build/review; for bench in amp_gm selector no_bias late_inputs; do for corner in $(REVIEW_CORNERS); do \
+	  echo "== $$bench $$corner"; \
+	  signoff sim signoff/sieldo.toml $$bench --corner $$corner --schematic --out build/review/$$bench.$$corner \
+	    > build/review/$$bench.$$corner.log 2>&1 || exit 1; grep "^$$bench " build/review/$$bench.$$corner.log; \
+	done; done
+	@for corner in $(REVIEW_CORNERS); do echo "== amp_headroom $$corner, VIN 1.6 V"; \
+	  signoff sim signoff/sieldo.toml amp_headroom --corner $$corner --schematic --at vdd=1.6 \
+	    --out build/review/amp_headroom.$$corner > build/review/amp_headroom.$$corner.log 2>&1 || exit 1; \
+	  grep "^amp_headroom " build/review/amp_headroom.$$corner.log; done
+
+# each block's shortest bench at the crossings of the ranges, written to doc/crossings.rst
+crossings: layout
+	$(PYTHON) crossings/report.py
 
 pending:
 	@echo "== signoff/pending"; cat signoff/pending

@@ -21,7 +21,6 @@ xdut vin 0 vout ref ibias trim0 trim1 trim2 trim3 trim4 sieldo
 
 * 10 mA load
 iload vout 0 10m
-rload vout 0 120k
 
 * Start the operating point near regulation, because plain gmin and source stepping stall on the closed loop.
 .nodeset v(vout)=1.2 v(xdut.fb)=0.8 v(xdut.gate)={vdd - 1.0}

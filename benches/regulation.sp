@@ -21,7 +21,6 @@ xdut vin 0 vout ref ibias trim0 trim1 trim2 trim3 trim4 sieldo
 
 * 1 mA core load
 iload vout 0 pwl(0 0 20u 1m)
-rload vout 0 120k
 
 .control
 tran 50n 200u

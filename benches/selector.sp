@@ -88,7 +88,8 @@ echo "rthev_kohm = $&rthev_kohm"
 echo "fb_cap_ff = $&fb_cap_ff"
 echo "fb_pole_rc_mhz = $&fb_pole_rc_mhz"
 
-* measure the pole from VOUT to fb at that code
+* measure how far the transfer from VOUT to fb leaves its DC value at that code
+* The feed-forward capacitor holds it near the divider ratio, so no -3 dB point is expected below 100 MHz.
 alter vt4 dc = trim_high * trim_bit(worst, 16)
 alter vt3 dc = trim_high * trim_bit(worst, 8)
 alter vt2 dc = trim_high * trim_bit(worst, 4)
@@ -97,12 +98,10 @@ alter vt0 dc = trim_high * trim_bit(worst, 1)
 alter vvout dc = loop_vout(worst)
 alter ifb acmag = 0
 alter vvout acmag = 1
-ac dec 50 10k 10g
+ac dec 50 10k 100meg
 let transfer_db = db(v(fb) / v(vout))
-let pole_level = transfer_db[0] - 3
-meas ac fb_pole_hz when transfer_db = pole_level
-let fb_pole_mhz = fb_pole_hz / 1meg
-echo "fb_pole_mhz = $&fb_pole_mhz"
+let fb_transfer_dev_db = vecmax(abs(transfer_db - transfer_db[0]))
+echo "fb_transfer_dev_db = $&fb_transfer_dev_db"
 
 * compare the noise at fb with the thermal noise of its resistance
 * A ratio near 1 shows that the rppd units are noisy. With silent units only the switches would be heard, near 0.5.

@@ -25,7 +25,6 @@ xdut vin 0 vout ref ibias trim0 trim1 trim2 trim3 trim4 sieldo
 
 * 0.1 mA, then a 10 mA step, after start-up
 iload vout 0 pwl(0 0 10u 0 20u 0.1m 60u 0.1m 61u 10m 90u 10m 91u 0.1m)
-rload vout 0 120k
 
 .control
 save v(vout)

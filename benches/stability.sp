@@ -23,14 +23,15 @@ xcc comp vout comp_cap
 xpass vin gate vout pass_device
 xdiv vout 0 fb trim0 trim1 trim2 trim3 trim4 trim_divider
 xco vout 0 output_cap
+cw_comp comp 0 30f
+cw_fb fb 0 20f
 
 * break the gate net with Tian's probe
 vprobe gate_amp gate dc 0 ac 0
 iprobe 0 gate dc 0 ac 0
 
-* load with a current sink and the next stage
+* load current, nothing at 0 mA
 iload vout 0 dc 0
-rload vout 0 120k
 
 * Start the operating point near regulation. Without these hints gmin stepping through the 600 divider units runs for many minutes.
 .nodeset v(vout)=1.2 v(fb)=0.8 v(gate)={vdd-0.8} v(gate_amp)={vdd-0.8}

@@ -1,8 +1,9 @@
 sieldo start-up
 .include cells/sieldo.spice
 
-* VIN from 0 to the corner's supply in 10 us
-vin vin_src 0 pwl(0 0 10u {vdd})
+* VIN from 0 to the corner's supply, in 10 us first and in 1 ms after the reset
+.param ramp = 10u
+vin vin_src 0 pwl(0 0 {ramp} {vdd})
 rin vin_src vin 0.5
 vref ref_src 0 0.8
 rref ref_src ref 1k
@@ -10,7 +11,7 @@ iib vin ibias 2u
 rib vin ibias 100meg
 
 * TRIM4 follows the core supply, which rises with VIN
-vcore core 0 pwl(0 0 10u {vcore})
+vcore core 0 pwl(0 0 {ramp} {vcore})
 rt4 core trim4 1k
 rt3 trim3 0 1k
 rt2 trim2 0 1k
@@ -24,11 +25,20 @@ rload vout 0 1.2k
 
 .control
 save v(vout)
+
+* settle after a 10 us ramp
 tran 20n 110u
 meas tran vend find v(vout) at=110u
 meas tran vpeak max v(vout) from=0 to=110u
 let vout_error_pct = abs(vend - 1.2) / 1.2 * 100
 echo "vout_error_pct = $&vout_error_pct"
-echo "vout_peak = $&vpeak"
+echo "vout_peak_10us = $&vpeak"
+
+* peak during a 1 ms ramp
+alterparam ramp = 1m
+reset
+tran 200n 1.2m
+meas tran vpeak_slow max v(vout) from=0 to=1.2m
+echo "vout_peak_1ms = $&vpeak_slow"
 .endc
 .end

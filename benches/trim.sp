@@ -17,11 +17,12 @@ rib vin ibias 100meg
 
 * count codes 0 to 31 from the core supply
 * Code 0 holds through start-up, and every later code holds for code_time.
-vt0 trim0_src 0 pulse(0 {vcore} {settle_time} 100n 100n {code_time - 100n} {2 * code_time})
-vt1 trim1_src 0 pulse(0 {vcore} {settle_time + code_time} 100n 100n {2 * code_time - 100n} {4 * code_time})
-vt2 trim2_src 0 pulse(0 {vcore} {settle_time + 3 * code_time} 100n 100n {4 * code_time - 100n} {8 * code_time})
-vt3 trim3_src 0 pulse(0 {vcore} {settle_time + 7 * code_time} 100n 100n {8 * code_time - 100n} {16 * code_time})
-vt4 trim4_src 0 pulse(0 {vcore} {settle_time + 15 * code_time} 100n 100n {16 * code_time - 100n} {32 * code_time})
+* The pins move in 1 us. With 100 ns edges the transient stopped with timestep too small at typical and slow_cold.
+vt0 trim0_src 0 pulse(0 {vcore} {settle_time} 1u 1u {code_time - 1u} {2 * code_time})
+vt1 trim1_src 0 pulse(0 {vcore} {settle_time + code_time} 1u 1u {2 * code_time - 1u} {4 * code_time})
+vt2 trim2_src 0 pulse(0 {vcore} {settle_time + 3 * code_time} 1u 1u {4 * code_time - 1u} {8 * code_time})
+vt3 trim3_src 0 pulse(0 {vcore} {settle_time + 7 * code_time} 1u 1u {8 * code_time - 1u} {16 * code_time})
+vt4 trim4_src 0 pulse(0 {vcore} {settle_time + 15 * code_time} 1u 1u {16 * code_time - 1u} {32 * code_time})
 rt0 trim0_src trim0 1k
 rt1 trim1_src trim1 1k
 rt2 trim2_src trim2 1k
@@ -32,7 +33,6 @@ xdut vin 0 vout ref ibias trim0 trim1 trim2 trim3 trim4 sieldo
 
 * 1 mA core load
 iload vout 0 pwl(0 0 20u 1m)
-rload vout 0 120k
 
 .control
 save v(vout)

@@ -132,7 +132,6 @@ def netlist(header, cells, top, schedule, include_top, vcore):
         "",
         "* core load",
         f"iload vout 0 {pwl(load_corners)}",
-        "rload vout 0 120k",
         "",
     ]
     return "\n".join(lines)

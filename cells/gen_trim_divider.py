@@ -68,8 +68,10 @@ def netlist():
         "* TRIM inverters on VOUT give both gate levels between VSS and VOUT",
         *inverter_lines(),
         "",
-        "* wire load of fb to the amplifier",
-        "cw_fb fb vss 20f",
+        "* feed-forward from VOUT to fb, 0.45 pF, about twice the capacitance at fb, so the pole of",
+        "* the divider and selector resistance against that capacitance drops out of the loop",
+        "* top plate on fb, so the bottom plate's substrate load sits on VOUT",
+        "xcf fb vout cap_cmim w=17.3u l=17.3u",
         ".ends trim_divider",
         "",
     ])

@@ -82,6 +82,16 @@ def check_deck(top_text, deck_text):
         mapped = [rename.get(node, node) for node in deck_nodes]
         assert mapped == nodes, f"{name} wired {' '.join(deck_nodes)}, top level {' '.join(nodes)}"
 
+    # check that the route loads between the blocks are the top level's
+    top_routes = {name: fields for name, fields in elements(top_text, "sieldo").items() if name.startswith("c")}
+    deck_routes = {name: fields for name, fields in deck_elements.items() if name.startswith("c")}
+    assert top_routes, "the top level holds no route capacitor"
+    assert set(deck_routes) == set(top_routes), (
+        f"route loads differ: deck {sorted(deck_routes)}, top level {sorted(top_routes)}")
+    for name, fields in top_routes.items():
+        mapped = [rename.get(node, node) for node in deck_routes[name]]
+        assert mapped == fields, f"{name} is {' '.join(deck_routes[name])} in the deck, {' '.join(fields)} in the top level"
+
     # check that the probe sits in series between amplifier and pass gate
     amp_gate = deck["xamp"][1][5]
     pass_gate = deck["xpass"][1][1]
@@ -131,3 +141,19 @@ def test_reversed_injection_is_caught():
     assert line in deck
     with pytest.raises(AssertionError, match="iprobe"):
         check_deck(TOP.read_text(), deck.replace(line, "iprobe gate 0 dc 0 ac 0"))
+
+
+def test_missing_route_load_is_caught():
+    deck = DECK.read_text()
+    line = "cw_fb fb 0 20f"
+    assert line in deck
+    with pytest.raises(AssertionError, match="route loads differ"):
+        check_deck(TOP.read_text(), deck.replace(line + "\n", ""))
+
+
+def test_changed_route_load_is_caught():
+    deck = DECK.read_text()
+    line = "cw_comp comp 0 30f"
+    assert line in deck
+    with pytest.raises(AssertionError, match="cw_comp is"):
+        check_deck(TOP.read_text(), deck.replace(line, "cw_comp comp 0 60f"))
