@@ -1,9 +1,10 @@
 Design notes
 ============
 
-Each note below records a failure met while the first cut of sieldo was built, its cause and
-the fix. Figures come from the schematic in ngspice, through ``signoff sim signoff/sieldo.toml
-BENCH`` or the whole ``signoff run signoff/sieldo.toml``, as named in each note.
+Each note below records a failure met while sieldo was built, its cause and the fix. Figures
+come from ngspice, through ``signoff sim signoff/sieldo.toml BENCH`` or the whole ``signoff run
+signoff/sieldo.toml``, as named in each note. ``--schematic`` marks a run with every block as
+schematic; without it the drawn blocks of that commit are simulated from their extraction.
 
 Operating point of the whole circuit
 ------------------------------------
@@ -122,12 +123,130 @@ pull-up, the no-bias bench gives 31 uV at VOUT at typical, and the idle current 
 Overshoot during start-up
 -------------------------
 
-With the first cut, VOUT rose to 1.59 to 1.64 V during the 10 us VIN ramp before the loop took
-hold (``signoff sim signoff/sieldo.toml startup``). The retuned amplifier peaks at 1.29 V at
-typical, 1.34 V at slow_cold and 1.27 V at fast_hot (``signoff run``, commit 67d8b6b). The cause
-has not been analysed yet. The start-up row judges only the settled output,
-so the peak is printed as ``vout_peak`` and must be given in the datasheet as a condition for
-the load. No fix is in this cut.
+The first cut peaked at 1.27 to 1.34 V during a 10 us VIN ramp, and at 1.28 V at slow_cold
+during a 1 ms ramp, above the 1.26 V that the core supply allows.
+
+A 1 ms ramp at slow_cold with the amplifier's inner nodes saved shows the cause. Up to VIN of
+about 1.32 V the 2/2 PMOS that feeds the cascode gate stack (xmp2) needs a Vsg near 1.07 V and is
+in triode, so ``vcas`` collapses. The diode-side cascode then starves its sink, and the mirror
+gets less than the 12 uA that the output-side sink still draws through its cascode. The pass
+gate is pulled to its floor and VOUT follows VIN until the amplifier gets headroom.
+
+Two changes mend it. The bias PMOS are now 16/2, so xmp2 stays saturated down to VIN 1.6 V at
+fast_hot. A supply monitor holds the pass device off until the amplifier can work. It compares
+11/20 of VIN (an rhigh divider of 9 and 11 equal segments) with REF on an hv pair, and its
+mirror drives the pull-up switch's gate ``en`` high near VIN 1.45 V. Below that ``en`` rests low
+through its rhigh and the 4/1 switch holds the pass gate at VIN. The monitor's 4 uA replaces the
+old 2 uA enable branch. With these, VOUT peaks at 1.215 V (10 us) and 1.202 V (1 ms), and with
+IBIAS or REF arriving 50 us after VIN at 1.204 V (``signoff sim signoff/sieldo.toml startup
+late_inputs --schematic`` at every corner, commit 3718922).
+
+Phase margin at a true 0 mA
+---------------------------
+
+With nothing on VOUT but the blocks (the stability deck had kept 120 kohm there) the first cut
+read 43.9 deg at fast_hot, VIN 3.6 V. The aim on the schematic is 50 deg at every corner, VIN
+and load, so that the extracted core keeps 45 deg. Each attempt below is the worst point of
+``signoff sim signoff/sieldo.toml stability`` over the three corners and both VIN ends.
+
+=================================================================  =========  ==========
+Change                                                             0 mA deg   10 mA deg
+=================================================================  =========  ==========
+First cut, true 0 mA                                               43.9       49.0
+Bleed 40 uA                                                        46.8       49.1
+Feed-forward cap_cmim of 0.45 pF from VOUT to ``fb``               45.8       50.9
+Both                                                               47.9       51.0
+Both, tail 8 uA (3 uA a side)                                      52.5       51.8
+Also the supply monitor, the overshoot clamp and 16/2 bias PMOS    57.9       55.7
+Also source degeneration on every IBIAS mirror (the design)        56.6       50.3
+=================================================================  =========  ==========
+
+The feed-forward capacitor sits in trim_divider with its top plate on ``fb``. It makes the
+transfer from VOUT to ``fb`` nearly flat (within 2.4 dB up to 100 MHz, ``selector`` bench), so
+the selector's resistance no longer puts a pole in the loop. The smaller tail lowers gm1 to 53 to
+71 uS and moves the no-load crossover further below the pole pair of the pass gate, VOUT and
+``comp``. The clamp adds a steady 25 uA sink on VOUT that acts as bleed, so the fixed bleed is
+16 uA. The degeneration costs about 5 deg at 10 mA (slow_cold, 3.6 V), which still leaves
+50.3 deg.
+
+Load release
+------------
+
+Releasing a 10 mA load to nothing in 1 us raised VOUT by 205 mV at fast_hot with the smaller
+tail (``load_step``, ``release_overshoot_mv``), against the 150 mV aim. At no load the pass
+device carries only the bleed, and its gate must rise by about 0.36 V at fast_hot. The gate's
+pull-up is class A, at most the pair's current, so the last milliampere is shed slowly. A few
+tens of microamperes of excess charge the 100 pF at about 0.5 V/us. The attempts, at
+fast_hot:
+
+====================================================================  ==========  =========================
+Attempt                                                               Release mV  Kept
+====================================================================  ==========  =========================
+Bleed 56 uA, tail 10 uA                                               168         no, 16 uA more idle current
+Pair degenerated by 2 x 11.5 kohm, tail 16 uA                         204         no
+Overshoot clamp, a 1:3 pair on ``fb`` and REF mirrored 25 times       192         yes
+Release hold: 1/300 sense of the pass device, held 2 us, sinks 15x    128         no, see below
+Hold with a 1 uA floor and no bleed                                   126         no, see below
+Hold held 0.6 us                                                      151         no, see below
+Hold that sinks only the drop of the sense current                    140         no, see below
+Clamp mirrored 40 times                                               178         no, 15 uA more idle current
+====================================================================  ==========  =========================
+
+Every version of the release hold made VOUT settle slowly after small load steps. The
+``trimmed`` bench found plateaus still moving by 55 to 375 uV after 6 us (its limit is 20 uV),
+because the held node discharges through a diode whose current falls with the load. The hold
+also drew 0.6 to 0.8 mA at 10 mA. It was removed. The first hold was wired to the amplifier's
+side of the pass-gate net, so Tian's probe could not break the path through it and the
+stability bench reported -180 deg. The sense device was then moved into the pass device, and the bench read 55.9 deg at worst
+again.
+
+The design keeps the clamp and reaches 187 mV at fast_hot, 145 mV at typical and 116 mV at
+slow_cold (``signoff sim signoff/sieldo.toml load_step --schematic``, commit 3718922). The
+``release_overshoot`` row stays on the pending list. A gate pull-up that is not limited by the
+pair's current (class AB) is the next step.
+
+Output noise with degenerated mirrors
+-------------------------------------
+
+With the 8 uA tail the output noise rose to 99.4 uVrms at typical and 114.7 at fast_hot, two
+thirds of it the flicker noise of the cascode sinks. Every mirror from IBIAS now has 0.19 V of
+rppd in its source (18 equal units of 48 kohm), so gm Rs of the sinks is near 3. The noise falls
+to 57.4 uVrms at typical, 51.2 at slow_cold and 66.1 at fast_hot (``signoff sim
+signoff/sieldo.toml noise --schematic``, commit 3718922). The mirror to VIN now sets most of
+what is left. This was the one attempt made, and the stretch row stays missed at fast_hot.
+
+Headroom at VIN 1.6 V
+---------------------
+
+The ``amp_headroom`` bench prints Vds - Vdsat of the pair, the cascodes, the sinks and the
+stack's source (xmp2) at VIN 1.6 V, no load and 10 mA, from PSP's own Vdsat. xmp2 keeps 16 to
+26 mV at every corner. The output-side cascode xm4 keeps 29 mV at slow_cold and 10 mA and 64 mV
+at typical. The lv pair sits at its PSP Vdsat, within -30 to +28 mV, because 0.15 V over the
+tail is about four thermal voltages in weak inversion. The trimmed output still meets its row
+there (``signoff sim signoff/sieldo.toml amp_headroom --schematic --at vdd=1.6``, commit
+3718922).
+
+Timestep failures in the trim bench
+-----------------------------------
+
+With the final amplifier the ``trim`` bench stopped with "timestep too small, trouble with node
+vin" at typical and slow_cold, at a code edge. A maximum step of 100 ns did not help. The TRIM
+pins now move in 1 us, and every corner finishes. The pins are static in use, so the edge rate
+does not matter to the design.
+
+Figures of the selector bench
+-----------------------------
+
+With the feed-forward capacitor the transfer from VOUT to ``fb`` no longer falls by 3 dB, so
+the bench's search for that point found nothing. The bench now prints the largest change of
+the transfer from its DC value up to 100 MHz, and the RC figure at ``fb`` counts the 0.45 pF.
+
+rppd warnings
+-------------
+
+The kit's rppd model prints "voltage is greater than specified by vmax" for the divider units
+near VOUT, which sit about 1.2 V above the substrate. The model card sets no vmax, and the
+warnings appear on the schematic and the extraction alike. They are left as they are.
 
 Devices over their rating at fast_hot
 -------------------------------------

@@ -100,5 +100,60 @@ gates on VOUT. In regulation the nodes between them float, and one mismatch run 
 gate is held near VIN while IBIAS flows and pulled to VSS through 2.4 Mohm of rhigh when it does
 not.
 
-Neither change has been reviewed in the same way as the plan, and the pending list keeps that
-open.
+Review of the first cut
+-----------------------
+
+Both changes were then reviewed the same way, by a reader who had only the specification, the
+plan and the landed netlists, benches and notes. The findings below were fixed as stated, and
+no limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 16 14
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Figure now
+   * - 11
+     - The "0 mA" phase margin was taken with 120 kohm on VOUT. With nothing there it is 43.9 deg at fast_hot, VIN 3.6 V, under the limit.
+     - serious
+     - No resistor on VOUT at any 0 mA point. Margin bought back with a 40 uA bleed equivalent (16 uA bleed and the clamp's 25 uA), a 0.45 pF feed-forward capacitor to ``fb``, an 8 uA tail and degenerated mirrors.
+     - stability at 0 mA with nothing on VOUT, every corner, VIN 1.6 and 3.6 V
+     - schematic 56.6 deg at worst (slow_cold, 3.6 V); extracted: EXTRACTED_NO_LOAD
+   * - 12
+     - VOUT overshoots at start-up to 1.27 to 1.34 V (10 us ramp) and 1.28 V (1 ms ramp, slow_cold).
+     - serious
+     - 16/2 bias PMOS, and a supply monitor (VIN x 11/20 against REF) that holds the pass device off below about 1.45 V through a 4/1 pull-up switch.
+     - startup (10 us and 1 ms ramps) and late_inputs at every corner; rows ``startup_peak_fast_ramp`` and ``startup_peak_slow_ramp``
+     - schematic 1.215 V (10 us) and 1.202 V (1 ms) at worst; 1.204 V with IBIAS 50 us late
+   * - 13
+     - Releasing 10 mA to nothing in 1 us raises VOUT by up to 180 mV, because the gate pull-up is class A.
+     - serious
+     - Overshoot clamp on VOUT. A release hold reached 128 mV but slowed settling and was removed (design notes).
+     - load_step, ``release_overshoot_mv``; row ``release_overshoot``
+     - not met: schematic 187 mV at fast_hot (145 typical, 116 slow_cold); on the pending list
+   * - 14
+     - The 2/2 bias PMOS is in triode at VIN 1.6 V, fast_hot, and xm4 is short of Vds at slow_cold, 10 mA.
+     - serious
+     - Bias PMOS 16/2.
+     - amp_headroom at VIN 1.6 V, 0 and 10 mA, every corner
+     - xmp2 +16 to +26 mV; xm4 +29 mV at slow_cold, 10 mA; the lv pair within -30 to +28 mV of PSP's Vdsat
+   * - 15
+     - The route loads of ``comp`` and ``fb`` sat inside blocks that extraction replaces.
+     - serious for CI
+     - 30 fF on ``comp`` and 20 fF on ``fb`` in the top level and in the stability deck.
+     - stability wiring test (now also the route capacitors); the extracted stability run
+     - wiring test passes; extracted stability as in finding 11
+   * - 16
+     - The pull-up enable has no margin at fast_hot, VIN 3.6 V, and a low IBIAS could turn the switch on.
+     - minor
+     - The enable now comes from the supply monitor's 4 uA mirror into 2.4 Mohm.
+     - no_bias, with a second run at IBIAS 1.6 uA
+     - VOUT 29 mV without IBIAS and 1.205 V with IBIAS at 1.6 uA (fast_hot)
+
+Schematic figures of findings 11 to 16 come from ``signoff sim signoff/sieldo.toml BENCH
+--schematic`` at every corner on the circuit of commit 3718922 (``amp_headroom`` with ``--at
+vdd=1.6``). Extracted figures come from the whole run named in the README.
