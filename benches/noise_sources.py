@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 LINE = re.compile(r"^(onoise_total\S*)(?: [^=]*)? = (\S+)$")
-DIVIDER_UNIT = re.compile(r"^onoise_total_n\.xdut\.xdiv\.xr(\d+)\.nr1$")
+DIVIDER_UNIT = re.compile(r"^onoise_total_n\.xdut\.xdiv\.(x\w+)\.nr1$")
 UNITS = 600
 
 
@@ -37,16 +37,20 @@ def read_sources(path):
             continue
         unit = DIVIDER_UNIT.match(name)
         if unit:
-            units[int(unit.group(1))] = value
+            units[unit.group(1)] = value
     if total is None:
         raise ValueError(f"{path}: no onoise_total")
     return total, units
 
 
 def divider_figures(total, units):
-    """Root-sum-square noise of the divider units and how many of them are noisy."""
-    if len(units) != UNITS:
-        raise ValueError(f"found {len(units)} divider units, expected {UNITS}")
+    """Root-sum-square noise of the divider units and how many of them are noisy.
+
+    The drawn divider adds dummy units with both ends on VSS, which are silent, so more than
+    600 units may be found but exactly 600 must be noisy.
+    """
+    if len(units) < UNITS:
+        raise ValueError(f"found {len(units)} divider units, expected at least {UNITS}")
     noisy = sum(1 for value in units.values() if value > 0)
     divider = math.sqrt(sum(value * value for value in units.values()))
     return {

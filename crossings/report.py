@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CONFIG = ROOT / "crossings" / "crossings.toml"
 OUT = ROOT / "build" / "crossings"
 DOC = ROOT / "doc" / "crossings.rst"
-WORKERS = 3
+WORKERS = 2
 
 BLOCKS = {
     "amp_gm": "error_amp",
@@ -110,7 +110,9 @@ def write_doc(results, failures, rows, stamp):
         "",
         "Each block's shortest bench was run once at the crossings of the specification's ranges, with the",
         "configuration ``crossings/crossings.toml`` (outside sign-off, never run by CI). The drawn blocks",
-        f"are simulated from their extraction. The run was made on {stamp}.",
+        "are simulated from their extraction in every run. The last column is signoff's own label:",
+        "\"configured\" where every block in the bench is drawn, \"schematic\" where the pass device and",
+        f"the output capacitor, which stay schematic, take part. The run was made on {stamp}.",
         "",
         *table(lines),
         "",
@@ -126,12 +128,17 @@ def write_doc(results, failures, rows, stamp):
     return misses
 
 
-def main():
+def main(argv):
     corners, benches, rows = load_config()
     OUT.mkdir(parents=True, exist_ok=True)
     jobs = [(bench, corner) for bench in benches for corner in corners]
-    with ThreadPoolExecutor(WORKERS) as pool:
-        finished = list(pool.map(lambda job: run_one(*job), jobs))
+
+    # rewrite the document from the runs already in build/crossings
+    if "--reuse" in argv:
+        finished = [(bench, corner, OUT / f"{bench}.{corner}" / "spec" / "values.csv") for bench, corner in jobs]
+    else:
+        with ThreadPoolExecutor(WORKERS) as pool:
+            finished = list(pool.map(lambda job: run_one(*job), jobs))
 
     results, failures = [], []
     for bench, corner, path in finished:
@@ -151,4 +158,4 @@ def main():
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

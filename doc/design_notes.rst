@@ -248,6 +248,25 @@ The kit's rppd model prints "voltage is greater than specified by vmax" for the 
 near VOUT, which sit about 1.2 V above the substrate. The model card sets no vmax, and the
 warnings appear on the schematic and the extraction alike. They are left as they are.
 
+Resistor layers in Magic's GDS
+------------------------------
+
+Magic writes rppd and rhigh without the EXTBlock layer that the kit's DRC deck expects, and
+rhigh without nSD. Both resistors come out on the same layers, so the shapes alone cannot tell
+them apart. Each drawn rhigh body therefore carries a text label ``rhigh``, and
+``layout/finish_gds.py`` adds EXTBlock over every resistor body and nSD over the labelled ones
+after Magic has written the GDS. An rhigh left unlabelled comes out as rppd, which LVS refuses.
+The rhigh resistors are drawn as straight segments in series, not as bent PCells, so each
+segment adds its own contact heads and the extracted values come out about 1% under the
+schematic's bend model.
+
+Rows of blocks that never see VIN
+---------------------------------
+
+The rows of comp_cap and trim_divider were refused by signoff while their decks did not use
+``{vdd}``. Neither block sees VIN (the divider runs from the VOUT that its bench forces), so
+each row carries a written reason instead of a made-up use of the corner's supply.
+
 Devices over their rating at fast_hot
 -------------------------------------
 

@@ -9,14 +9,10 @@ import pytest
 import klayout.db as db
 
 SCRIPT = Path(__file__).resolve().parents[1] / "layout" / "finish_gds.py"
+sys.path.insert(0, str(SCRIPT.parent))
 
-GATPOLY = (5, 0)
-NSD = (7, 0)
-PSD = (14, 0)
-SALBLOCK = (28, 0)
-HEATRES = (52, 0)
-EXTBLOCK = (111, 0)
-POLYRES = (128, 0)
+from finish_gds import EXTBLOCK, GATPOLY, HEATRES, NSD, POLYRES, PSD, SALBLOCK  # noqa: E402
+
 METAL1 = (8, 0)
 
 

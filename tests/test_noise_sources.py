@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import noise_sources  # noqa: E402
 
 
-def listing(tmp_path, unit_value=5.0e-7, total="5.0e-05", skip=None, silent=None):
+def listing(tmp_path, unit_value=5.0e-7, total="5.0e-05", skip=None, silent=None, prefix="xr", dummies=0):
     """Write a listing with 600 equal divider units in the layout ngspice prints."""
     lines = ["inoise_total = 1e-05", f"onoise_total = {total}",
              "onoise_total_n.xdut.xamp.xm1.nsg13_lv_nmos = 2.0e-05",
@@ -18,8 +18,10 @@ def listing(tmp_path, unit_value=5.0e-7, total="5.0e-05", skip=None, silent=None
         if k == skip:
             continue
         value = 0.0 if k == silent else unit_value
-        lines.append(f"onoise_total_n.xdut.xdiv.xr{k}.nr1 = {value:.10e}")
-        lines.append(f"onoise_total_n.xdut.xdiv.xr{k}.nr1_body thermal noise = 4.0e-07")
+        lines.append(f"onoise_total_n.xdut.xdiv.{prefix}{k}.nr1 = {value:.10e}")
+        lines.append(f"onoise_total_n.xdut.xdiv.{prefix}{k}.nr1_body thermal noise = 4.0e-07")
+    for k in range(600, 600 + dummies):
+        lines.append(f"onoise_total_n.xdut.xdiv.{prefix}{k}.nr1 = 0.0000000000e+00")
     path = tmp_path / "noise_sources.txt"
     path.write_text("\n".join(lines) + "\n")
     return path
@@ -36,7 +38,7 @@ def test_known_listing(tmp_path):
 
 def test_sub_contributions_are_not_counted(tmp_path):
     total, units = noise_sources.read_sources(listing(tmp_path))
-    assert units[3] == pytest.approx(5.0e-7)
+    assert units["xr3"] == pytest.approx(5.0e-7)
 
 
 def test_silent_unit_is_counted(tmp_path):
@@ -46,7 +48,7 @@ def test_silent_unit_is_counted(tmp_path):
 
 def test_missing_unit_fails(tmp_path):
     total, units = noise_sources.read_sources(listing(tmp_path, skip=599))
-    with pytest.raises(ValueError, match="599 divider units"):
+    with pytest.raises(ValueError, match="found 599 divider units"):
         noise_sources.divider_figures(total, units)
 
 
@@ -70,3 +72,13 @@ def test_missing_file_fails(tmp_path):
 def test_negative_value_fails(tmp_path):
     with pytest.raises(ValueError, match="bad noise value"):
         noise_sources.read_sources(listing(tmp_path, unit_value=-1e-7))
+
+
+def test_extracted_names_with_silent_dummies(tmp_path):
+    # the drawn divider: instances x0 to x681, 82 of them dummies with both ends on VSS
+    total, units = noise_sources.read_sources(listing(tmp_path, prefix="x", dummies=82))
+    figures = noise_sources.divider_figures(total, units)
+    print(f"found {len(units)} units, {figures['divider_noisy_units']} noisy")
+    assert len(units) == 682
+    assert figures["divider_noisy_units"] == 600
+    assert figures["divider_noise_uvrms"] == pytest.approx(12.247, abs=0.01)

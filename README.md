@@ -64,42 +64,60 @@ arrives after VIN, VOUT rises only once both are there, and stays under 1.21 V
 
 ## Results
 
-The table gives the worst figure of each row of the specification over its corners. Every
-figure comes from the schematic, because no block is drawn yet, so the rows that the
-specification judges after extraction are held to the schematic for now. The figures come from
-`signoff run signoff/sieldo.toml`, run on 2026-12-25 on commit 47d35c5, which ended in SIGNOFF
-OPEN with only the model row failing. The model row has no bench yet.
+The table gives the worst figure of each row of the specification over its corners. error_amp,
+comp_cap and trim_divider are simulated from their extraction (capacitance only) in every row,
+with the pass device and the output capacitor as schematic, so "extracted" below means the
+drawn core. The figures come from `signoff run signoff/sieldo.toml`, run on 2026-12-25 on commit
+4fc3e2a, which ended in SIGNOFF OPEN with the model row and the release row failing, both on
+the pending list. The noise figure was printed by that run's deck; its post script then stopped
+on the extracted divider's names, which the next commit mends.
 
 | Row | Figure | Limit | Worst corner | From |
 |---|---|---|---|---|
-| vout_error, after trim | 0.49% | at most 1% | fast_hot, 85 C | schematic |
-| vout_error_mismatch, 30 samples | 0.49% | at most 1% | typical, 85 C, sample 20 | schematic |
-| regulation, untrimmed at code 16 | 0.10% | at most 1% | typical | schematic |
-| trim_range_up | 3.90% | at least 3% | slow_cold | schematic |
-| trim_range_down | 3.85% | at least 3% | slow_cold | schematic |
-| trim_step | 0.26% | at most 0.5% | typical | schematic |
-| phase_margin_no_load | 47.7 deg | at least 45 deg | fast_hot, VIN 3.6 V | schematic |
-| phase_margin_full_load | 49.0 deg | at least 45 deg | slow_cold, VIN 1.6 V | schematic |
-| undershoot | 109 mV | at most 150 mV | fast_hot | schematic |
-| psr at 10 kHz | 52.9 dB | at least 40 dB | fast_hot, VIN 1.8 V | schematic |
-| quiescent | 81.0 uA | at most 100 uA | typical, VIN 3.6 V | schematic |
-| startup | 0.18% | at most 1% | fast_hot | schematic |
+| vout_error, after trim | 0.44% | at most 1% | fast_hot, 85 C | extracted |
+| vout_error_mismatch, 30 samples | 0.39% | at most 1% | typical, 85 C, sample 20 | extracted |
+| regulation, untrimmed at code 16 | 0.10% | at most 1% | typical | extracted |
+| trim_range_up | 3.90% | at least 3% | slow_cold | extracted |
+| trim_range_down | 3.85% | at least 3% | slow_cold | extracted |
+| trim_step | 0.26% | at most 0.5% | typical | extracted |
+| phase_margin_no_load | 60.5 deg | at least 45 deg | slow_cold, VIN 3.6 V | extracted |
+| phase_margin_full_load | 49.8 deg | at least 45 deg | slow_cold, VIN 3.6 V | extracted |
+| undershoot | 109 mV | at most 150 mV | fast_hot | extracted |
+| psr at 10 kHz | 52.2 dB | at least 40 dB | fast_hot, VIN 1.8 V | extracted |
+| quiescent | 90.4 uA | at most 100 uA | typical, VIN 3.6 V | extracted |
+| startup | 0.18% | at most 1% | fast_hot | extracted |
+| startup_peak_fast_ramp (10 us) | 1.215 V | at most 1.26 V | fast_hot | extracted |
+| startup_peak_slow_ramp (1 ms) | 1.202 V | at most 1.26 V | fast_hot | extracted |
+| release_overshoot | 184 mV | at most 150 mV | fast_hot | extracted, missed |
 | model_agreement | none | at most 2 mV | typical | model (not built) |
-| noise (stretch) | 93.3 uVrms | at most 60 uVrms | fast_hot | schematic |
+| noise (stretch) | 66.1 uVrms | at most 60 uVrms | fast_hot | extracted, missed |
+
+The three startup and release rows are the project's own, from the core supply's 1.32 V top.
+
+Each drawn block also has its own configuration of kind analog, with zero DRC errors in the
+kit's deck, an LVS match and one row on the block alone (`signoff run signoff/NAME.toml`, each ending in SIGNOFF PASS on the layout of commit 4fc3e2a). The areas are signoff's `CELL.area_um2`.
+
+| Block | Area | Row | Figure, worst corner |
+|---|---|---|---|
+| error_amp | 12,495 um2 | gmc/gm1 at least 2 | 4.83, slow_cold |
+| comp_cap | 4,489 um2 | Cc within 5% of a kit cap_cmim of the same size | +0.11%, fast_hot |
+| trim_divider | 5,399 um2 | largest step between codes at most 0.5%, VOUT forced | 0.26%, every corner |
 
 The design-review benches are not used by a row, so `signoff run` leaves them out. Their
-figures come from `signoff sim signoff/sieldo.toml amp_gm selector no_bias` on the same circuit.
+figures come from `make review` (`signoff sim ... --schematic`, every block as schematic) on
+the circuit of commit 3718922.
 
 | Bench | Figure | Corner |
 |---|---|---|
-| amp_gm | gm1 63.5 to 84.9 uS, gmc/gm1 4.28 to 4.74 | every corner |
-| selector | selected path 17.3 kohm, `fb` pole 11.3 MHz | slow_cold, VIN 1.6 V |
-| no_bias | VOUT 11.7 mV with IBIAS at zero | fast_hot |
+| amp_gm | gm1 52.7 to 71.3 uS, gmc/gm1 4.86 to 5.50 | every corner |
+| amp_headroom | Vds - Vdsat at VIN 1.6 V: xmp2 at least +17 mV, xm4 at least +29 mV, the lv pair -30 to +28 mV | every corner |
+| selector | selected path 17.6 kohm, transfer from VOUT to `fb` within 2.4 dB of its DC value up to 100 MHz | slow_cold |
+| no_bias | VOUT 29 mV with IBIAS at zero, 1.205 V with IBIAS at 1.6 uA | fast_hot |
+| late_inputs | VOUT peak 1.204 V with IBIAS or REF 50 us after VIN | slow_cold |
 
-During start-up VOUT rises to 1.27 to 1.34 V within the first 9 us before it settles
-(`vout_peak` of the startup bench), and when the load falls from 10 to 0.1 mA in 1 us VOUT
-rises by up to 146 mV (`overshoot_mv` of the load_step bench, fast_hot). Loads on VOUT must
-tolerate both.
+When a 10 mA load is released to nothing in 1 us VOUT rises by up to 184 mV (fast_hot), so a
+load on VOUT must tolerate 1.39 V for about a microsecond. This misses the project's 150 mV aim
+and is on the pending list. The crossings of the ranges are in `doc/crossings.rst`.
 
 The open items are listed in `signoff/pending`, which CI prints.
 
