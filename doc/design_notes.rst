@@ -267,6 +267,18 @@ The rows of comp_cap and trim_divider were refused by signoff while their decks 
 ``{vdd}``. Neither block sees VIN (the divider runs from the VOUT that its bench forces), so
 each row carries a written reason instead of a made-up use of the corner's supply.
 
+The Cc fault on the extracted core
+----------------------------------
+
+With Cc moved to the diode-side cascode in the drawn amplifier, the ``load_step`` transient of
+the oscillating loop took about 23 minutes a corner on the extraction (two corners in
+``signoff run``, commit 4fc3e2a), close to signoff's 30-minute limit for one run. The fault now
+names ``phase_margin_full_load``. The phase-margin measurement flags the right-half-plane poles
+(finding 8 of the design review), and a patched copy reads -118 and -125 deg at 10 mA at
+typical in about three minutes (``signoff sim signoff/sieldo.toml stability --corner typical``
+on the patched copy of commit 4931e5e). The undershoot row still fails with the fault (2218 mV
+at typical, from the same patched layout).
+
 Devices over their rating at fast_hot
 -------------------------------------
 

@@ -3,9 +3,10 @@ Design review
 
 The plan was reviewed before any design work, by readers who had only the specification and the
 plan. Each worked concrete cases through it and reported only faults that they could show. The
-plan was fixed as below, and no limit was eased. The last column gives the figure that the
-covering test or run gives now, on the schematic (nothing is drawn yet), from the run named
-under the table.
+plan was fixed as below, and no limit was eased. The last column of the first table gives the
+figure that the covering test or run gave on the first cut, on the schematic before anything
+was drawn, from the run named under the table. The current figures are in the README's results
+and in the second table.
 
 Findings
 --------
@@ -19,7 +20,7 @@ Findings
      - Severity
      - Fix
      - Test or run
-     - Figure now
+     - Figure on the first cut
    * - 1
      - No-load phase margin 27 to 37 deg at typical and fast_hot. gm1 of 220 to 270 uS in weak inversion puts the crossover onto the pair formed by the pass gate, VOUT and ``comp``.
      - serious
@@ -122,19 +123,19 @@ no limit was eased.
      - serious
      - No resistor on VOUT at any 0 mA point. Margin bought back with a 40 uA bleed equivalent (16 uA bleed and the clamp's 25 uA), a 0.45 pF feed-forward capacitor to ``fb``, an 8 uA tail and degenerated mirrors.
      - stability at 0 mA with nothing on VOUT, every corner, VIN 1.6 and 3.6 V
-     - schematic 56.6 deg at worst (slow_cold, 3.6 V); extracted: EXTRACTED_NO_LOAD
+     - 0 mA: schematic 56.6 deg, extracted 60.5 deg at worst (slow_cold, 3.6 V); 10 mA: schematic 50.3 deg, extracted 49.8 deg (slow_cold, 3.6 V)
    * - 12
      - VOUT overshoots at start-up to 1.27 to 1.34 V (10 us ramp) and 1.28 V (1 ms ramp, slow_cold).
      - serious
      - 16/2 bias PMOS, and a supply monitor (VIN x 11/20 against REF) that holds the pass device off below about 1.45 V through a 4/1 pull-up switch.
      - startup (10 us and 1 ms ramps) and late_inputs at every corner; rows ``startup_peak_fast_ramp`` and ``startup_peak_slow_ramp``
-     - schematic 1.215 V (10 us) and 1.202 V (1 ms) at worst; 1.204 V with IBIAS 50 us late
+     - schematic and extracted 1.215 V (10 us) and 1.202 V (1 ms) at worst; 1.204 V with IBIAS 50 us late (schematic)
    * - 13
      - Releasing 10 mA to nothing in 1 us raises VOUT by up to 180 mV, because the gate pull-up is class A.
      - serious
      - Overshoot clamp on VOUT. A release hold reached 128 mV but slowed settling and was removed (design notes).
      - load_step, ``release_overshoot_mv``; row ``release_overshoot``
-     - not met: schematic 187 mV at fast_hot (145 typical, 116 slow_cold); on the pending list
+     - not met: schematic 187 mV, extracted 184 mV at fast_hot (142 typical, 114 slow_cold); on the pending list
    * - 14
      - The 2/2 bias PMOS is in triode at VIN 1.6 V, fast_hot, and xm4 is short of Vds at slow_cold, 10 mA.
      - serious
@@ -146,13 +147,16 @@ no limit was eased.
      - serious for CI
      - 30 fF on ``comp`` and 20 fF on ``fb`` in the top level and in the stability deck.
      - stability wiring test (now also the route capacitors); the extracted stability run
-     - wiring test passes; extracted stability as in finding 11
+     - wiring test passes; extracted 49.8 deg at 10 mA and 60.5 deg at 0 mA at worst
    * - 16
      - The pull-up enable has no margin at fast_hot, VIN 3.6 V, and a low IBIAS could turn the switch on.
      - minor
      - The enable now comes from the supply monitor's 4 uA mirror into 2.4 Mohm.
      - no_bias, with a second run at IBIAS 1.6 uA
      - VOUT 29 mV without IBIAS and 1.205 V with IBIAS at 1.6 uA (fast_hot)
+
+The planted fault of finding 8 now names ``phase_margin_full_load``, because its transient
+takes over 20 minutes a corner on the extracted core (design notes).
 
 Schematic figures of findings 11 to 16 come from ``signoff sim signoff/sieldo.toml BENCH
 --schematic`` at every corner on the circuit of commit 3718922 (``amp_headroom`` with ``--at
