@@ -42,15 +42,19 @@ pictures: layout
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-# run every configuration whole and stop on FAIL or ERROR
+# run every configuration whole, side by side, and stop on FAIL or ERROR
+# The drawn blocks' configurations are short, so they run beside the whole circuit's.
 signoff: setup layout
-	@mkdir -p build; status=0; for config in $(SIGNOFF_CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  signoff run $$config > build/signoff-$$(basename $$config .toml).log 2>&1; code=$$?; \
-	  cat build/signoff-$$(basename $$config .toml).log; \
-	  last=$$(tail -n 1 build/signoff-$$(basename $$config .toml).log); \
+	@mkdir -p build; for config in $(SIGNOFF_CONFIGS); do \
+	  name=$$(basename $$config .toml); rm -f build/signoff-$$name.log build/signoff-$$name.rc; \
+	  echo "== signoff run $$config started"; \
+	  { signoff run $$config > build/signoff-$$name.log 2>&1; echo $$? > build/signoff-$$name.rc; } & \
+	done; wait; status=0; for config in $(SIGNOFF_CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat build/signoff-$$name.log; \
+	  last=$$(tail -n 1 build/signoff-$$name.log); \
 	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1 ;; esac; \
-	  [ $$code -eq 0 ] || status=1; \
+	  [ "$$(cat build/signoff-$$name.rc 2>/dev/null)" = 0 ] || { echo "signoff run $$config exited with $$(cat build/signoff-$$name.rc 2>/dev/null || echo no code)"; status=1; }; \
 	done; \
 	$(MAKE) --no-print-directory pending; exit $$status
 

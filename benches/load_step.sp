@@ -19,20 +19,22 @@ rt0 trim0 0 1k
 
 xdut vin 0 vout ref ibias trim0 trim1 trim2 trim3 trim4 sieldo
 
-* 0.1 mA, then 10 mA with 1 us edges at 150 us, back at 200 us
-* 10 mA again at 250 us, released to nothing at 300 us
-iload vout 0 pwl(0 0 20u 0.1m 150u 0.1m 151u 10m 200u 10m 201u 0.1m 250u 0.1m 251u 10m 300u 10m 301u 0)
+* 0.1 mA, then 10 mA with 1 us edges at 50 us, back at 65 us
+* 10 mA again at 80 us, released to nothing at 95 us
+* Every step settles within 20 uV in 2.1 us at every corner (design notes), so 15 us a state
+* leaves seven times that; the 10 ns step resolves the peaks.
+iload vout 0 pwl(0 0 20u 0.1m 50u 0.1m 51u 10m 65u 10m 66u 0.1m 80u 0.1m 81u 10m 95u 10m 96u 0)
 
 .control
 save v(vout)
-tran 10n 350u
-meas tran vbefore avg v(vout) from=140u to=150u
-meas tran vlow min v(vout) from=150u to=200u
-meas tran vloaded avg v(vout) from=190u to=200u
-meas tran vhigh max v(vout) from=200u to=250u
-meas tran vloaded_release avg v(vout) from=290u to=300u
-meas tran vrelease max v(vout) from=300u to=350u
-meas tran vpeak max v(vout) from=100u to=350u
+tran 10n 110u
+meas tran vbefore avg v(vout) from=45u to=50u
+meas tran vlow min v(vout) from=50u to=65u
+meas tran vloaded avg v(vout) from=63u to=65u
+meas tran vhigh max v(vout) from=65u to=80u
+meas tran vloaded_release avg v(vout) from=93u to=95u
+meas tran vrelease max v(vout) from=95u to=110u
+meas tran vpeak max v(vout) from=40u to=110u
 let undershoot_mv = (vbefore - vlow) * 1000
 let overshoot_mv = (vhigh - vloaded) * 1000
 let release_overshoot_mv = (vrelease - vloaded_release) * 1000

@@ -234,6 +234,26 @@ vin" at typical and slow_cold, at a code edge. A maximum step of 100 ns did not 
 pins now move in 1 us, and every corner finishes. The pins are static in use, so the edge rate
 does not matter to the design.
 
+Run time of the sign-off
+------------------------
+
+The clean-clone CI run of commit 66a0108 took 2410 s, over the 30-minute aim. Of that, the
+spec stage of ``signoff/sieldo.toml`` took 1884 s, and 9,700 of its 13,300 CPU-seconds were the
+66 runs of ``trimmed`` that the locked rows ask for. Its faults took 373 s, nearly all of it
+the ``trim`` runs of ``trim_bits_crossed``. The ``load_step`` deck was the longest single run
+(580 s a corner at a 10 ns step): it held 0.1 mA for 130 us and each load for 50 us. A run with
+the waveform written (``signoff sim signoff/sieldo.toml load_step``, every corner, 100 ns
+step) showed every step settled to within 20 uV in 2.1 us. The events now come every 15 us
+from 50 us at the same 10 ns step. Every figure of the deck agrees with the old timing to
+within 1 uV at every corner, and a corner takes 175 s. The three drawn blocks'
+configurations now run beside the whole circuit's.
+
+These attempts were not kept. A 1 us maximum step in the ``trimmed`` sweep left some measure
+windows with no time point. A 0.5 us step raised the settling figure from 5 to 21 uV, over the
+bench's 20 uV limit. Starting the trim 40 us earlier did not lower the CPU time. A 250 ns
+maximum step in ``trim`` stopped with "timestep too small" at slow_cold and fast_hot, and a 40
+us start with 8 us codes did so at typical.
+
 Figures of the selector bench
 -----------------------------
 

@@ -139,7 +139,7 @@ PASS, is a sign-off. SIGNOFF OPEN means that everything that failed is listed in
 | `make layout` | draws error_amp, comp_cap and trim_divider with Magic into `build/gds/` |
 | `make test` | installs pytest, NumPy and the klayout module where they are missing and runs the Python tests |
 | `make rules` | runs the project's own check of LU.b and the wide-line spacing on every drawn block |
-| `make signoff` | draws the layout, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
+| `make signoff` | draws the layout, runs `signoff run` on every configuration in `signoff/` side by side, prints their logs in turn and then `signoff/pending` |
 | `make review` | runs the design-review benches on the schematic at every corner into `build/review/` |
 | `make crossings` | runs each block's shortest bench at the crossings and writes `doc/crossings.rst` |
 | `make pictures` | writes the layout pictures `doc/*_layout.png` |
