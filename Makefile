@@ -44,11 +44,14 @@ test: setup
 
 # run every configuration whole, side by side, and stop on FAIL or ERROR
 # The drawn blocks' configurations are short, so they run beside the whole circuit's.
+# signoff shares its workers among the faults, so nine of them give each of the whole
+# circuit's three faults one worker a corner.
+SIGNOFF_JOBS ?= 9
 signoff: setup layout
 	@mkdir -p build; for config in $(SIGNOFF_CONFIGS); do \
 	  name=$$(basename $$config .toml); rm -f build/signoff-$$name.log build/signoff-$$name.rc; \
 	  echo "== signoff run $$config started"; \
-	  { signoff run $$config > build/signoff-$$name.log 2>&1; echo $$? > build/signoff-$$name.rc; } & \
+	  { signoff run -j $(SIGNOFF_JOBS) $$config > build/signoff-$$name.log 2>&1; echo $$? > build/signoff-$$name.rc; } & \
 	done; wait; status=0; for config in $(SIGNOFF_CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  echo "== signoff run $$config"; cat build/signoff-$$name.log; \

@@ -248,6 +248,13 @@ from 50 us at the same 10 ns step. Every figure of the deck agrees with the old 
 within 1 uV at every corner, and a corner takes 175 s. The three drawn blocks'
 configurations now run beside the whole circuit's.
 
+That run (commit b1a391e) took 1935 s: spec 1556 s, faults 358 s. signoff gave each of the
+three faults two of its eight workers, so the crossed-bit fault ran its three ``trim`` corners
+in two rounds of about 190 s. ``make signoff`` now asks for nine workers, three a fault. The
+1 ms ramp of ``startup`` now steps up to 1 us instead of 200 ns. Its peak agrees with the old
+step within 10 uV at every corner (``signoff sim signoff/sieldo.toml startup``), and the bench
+finishes in about two thirds of the time.
+
 These attempts were not kept. A 1 us maximum step in the ``trimmed`` sweep left some measure
 windows with no time point. A 0.5 us step raised the settling figure from 5 to 21 uV, over the
 bench's 20 uV limit. Starting the trim 40 us earlier did not lower the CPU time. A 250 ns
