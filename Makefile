@@ -57,7 +57,8 @@ signoff: setup layout
 	  echo "== signoff run $$config"; cat build/signoff-$$name.log; \
 	  last=$$(tail -n 1 build/signoff-$$name.log); \
 	  case "$$last" in "SIGNOFF PASS"*|"SIGNOFF OPEN"*) ;; *) status=1 ;; esac; \
-	  [ "$$(cat build/signoff-$$name.rc 2>/dev/null)" = 0 ] || { echo "signoff run $$config exited with $$(cat build/signoff-$$name.rc 2>/dev/null || echo no code)"; status=1; }; \
+	  code=$$(cat build/signoff-$$name.rc 2>/dev/null || echo "no code"); \
+	  [ "$$code" = 0 ] || { echo "signoff run $$config exited with $$code"; status=1; }; \
 	done; \
 	$(MAKE) --no-print-directory pending; exit $$status
 
