@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(CONFIGS))
 
-.PHONY: all setup cells layout rules pictures test signoff pending soa review crossings clean
+.PHONY: all setup cells layout rules pictures test signoff pending soa review crossings mismatch mismatch_trimmed mismatch_model clean
 
 # drawn blocks, one Magic script each
 LAYOUT_CELLS := $(basename $(notdir $(wildcard layout/*.tcl)))
@@ -83,6 +83,25 @@ review:
 # each block's shortest bench at the crossings of the ranges, written to doc/crossings.rst
 crossings: layout
 	$(PYTHON) crossings/report.py
+
+# the trim procedure on mismatch samples at typical, written to doc/mismatch.rst
+# Each run keeps its own folder, and a failed sample stays in the listing as a miss.
+MISMATCH_SAMPLES ?= 100
+MISMATCH_JOBS ?= 8
+mismatch: mismatch_trimmed mismatch_model
+	$(PYTHON) mismatch/report.py build/mismatch $(MISMATCH_SAMPLES) > doc/mismatch.rst.new && mv doc/mismatch.rst.new doc/mismatch.rst
+
+# trimmed runs from the sign-off configuration, whose mismatch row has samples; the model from
+# mismatch/mismatch.toml, which gives the model bench the same seeds
+MISMATCH_CONFIG_trimmed := signoff/sieldo.toml
+MISMATCH_CONFIG_model := mismatch/mismatch.toml
+mismatch_trimmed mismatch_model: mismatch_%: layout
+	@mkdir -p build/mismatch; rm -rf build/mismatch/$*
+	@{ git rev-parse HEAD; git status --porcelain --untracked-files=no | sed 's/^/changed: /'; } > build/mismatch/$*.commit
+	@echo "== signoff sim $(MISMATCH_CONFIG_$*) $* at typical, $(MISMATCH_SAMPLES) samples"
+	signoff sim $(MISMATCH_CONFIG_$*) $* --corner typical --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS) \
+	  --out build/mismatch/$* > build/mismatch/$*.log 2>&1; echo $$? > build/mismatch/$*.rc
+	@tail -n 3 build/mismatch/$*.log
 
 pending:
 	@echo "== signoff/pending"; cat signoff/pending

@@ -336,3 +336,33 @@ regulation. The IBIAS diode (xmb0) is flagged one to three times during the VIN 
 which has not been looked into yet. The list comes from ``make soa`` (schematic, fast_hot) on the design as
 committed with the pull-up switch. 194 warnings with values beyond the 3.6 V supply came from
 Newton iterations and were dropped.
+
+Model bench
+-----------
+
+The ``model`` bench runs the blocks alone (the amplifier's offset against its gate level at VIN
+1.6, 2.5 and 3.6 V through a DC servo on ``fb``, the divider's ratio at every code with VOUT
+forced, the pass device's current over Vsg and Vsd, and Cc), then the whole circuit at code 16
+and at the code that ``model/trim.py`` picks from it. Four faults were met while it was built.
+
+The bench stopped on its first deck because the log check, which fails on any line that
+contains "error", read the deck's title ("error amplifier offset") and later a vector named
+``gate_error``. The titles and names now avoid the word, and the check was left strict.
+
+The spectra of the block noise runs were read with ``setplot noise1``, which worked in the
+noise bench but not in the divider deck. ngspice numbers every plot in one sequence, so after
+32 operating points the spectrum was not ``noise1``. The decks now use ``setplot previous``
+after ``noise``, which is the spectrum whatever ran before.
+
+The amplifier's curves were first stored against the absolute gate voltage, so the curve at
+VIN 1.6 V was asked for a gate level of 1.9 V that only exists at 2.5 V, and the bench stopped
+outside the table. The curves are now stored against VIN - Vg, the headroom under the mirror,
+and are interpolated along VIN at the same headroom.
+
+On mismatch samples the first version put the model's V16 3.4 mV away from the whole circuit's
+on both of two samples, while the two agreed within 2.5 uV at typical (``signoff sim
+mismatch/mismatch.toml model --samples 2``). ngspice draws each device's mismatch in the order
+in which the devices are expanded, so a block simulated alone drew different values than the
+same block inside sieldo. Every block deck now instantiates the blocks in the order of
+``cells/sieldo.spice`` up to the block under test, with the unused ones idle and every pin on
+ground. The model's V16 then lies within 2.5 uV of the transistors' on both samples.

@@ -50,13 +50,13 @@ Findings
      - serious for CI
      - The model bench trims from the transistors' own measurement at code 16 and compares at that code.
      - model bench
-     - not built yet (pending)
+     - not built on the first cut; the model bench now reads 0.0024 mV at typical, where code 16 is picked (``signoff sim signoff/sieldo.toml model --corner typical``, commit 864b39b, extracted core)
    * - 6
      - No planted fault moved a figure of the model.
      - minor
      - Added fault: the divider's top leg 20 units short.
      - faults check
-     - caught by regulation, 3.23% at typical; the model is not built yet
+     - caught by regulation, 3.23% at typical; the model's untrimmed output ``model_v16`` reads 1.161200 V with the fault against 1.201244 V without it (``signoff sim signoff/sieldo.toml model --corner typical`` on commit 864b39b and on a copy of it with the fault's patch, extracted core)
    * - 7
      - A loop-break probe in ``fb`` misses the local loop from VOUT through Cc, the cascode and the pass gate.
      - serious
@@ -161,3 +161,7 @@ takes over 20 minutes a corner on the extracted core (design notes).
 Schematic figures of findings 11 to 16 come from ``signoff sim signoff/sieldo.toml BENCH
 --schematic`` at every corner on the circuit of commit 3718922 (``amp_headroom`` with ``--at
 vdd=1.6``). Extracted figures come from the whole run named in the README.
+
+sieldo has no clocked or synthesised logic, because the TRIM inverters and the selector switches
+are transistors inside trim_divider that the ``trim`` bench runs through every code, so no
+OpenROAD flow, Icarus reset test or logic fault applies.

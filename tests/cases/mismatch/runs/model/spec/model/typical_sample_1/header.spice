@@ -1,0 +1,3 @@
+* typical sample 1
+.option seed=1 method=gear
+.temp 25

@@ -1,0 +1,3 @@
+* typical sample 4
+.option seed=4 method=gear
+.temp 25
