@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(CONFIGS))
 
-.PHONY: all setup cells layout rules pictures test signoff pending soa review crossings mismatch mismatch_trimmed mismatch_model clean
+.PHONY: all setup cells layout rules pictures test signoff pending soa review crossings mismatch mismatch_trimmed mismatch_model plots clean
 
 # drawn blocks, one Magic script each
 LAYOUT_CELLS := $(basename $(notdir $(wildcard layout/*.tcl)))
@@ -102,6 +102,11 @@ mismatch_trimmed mismatch_model: mismatch_%: layout
 	signoff sim $(MISMATCH_CONFIG_$*) $* --corner typical --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS) \
 	  --out build/mismatch/$* > build/mismatch/$*.log 2>&1; echo $$? > build/mismatch/$*.rc
 	@tail -n 3 build/mismatch/$*.log
+
+# the datasheet's typical curves from their own runs at typical, written to doc/plot_*.png
+plots: layout
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --no-cache-dir -q matplotlib
+	$(PYTHON) doc/plots.py
 
 pending:
 	@echo "== signoff/pending"; cat signoff/pending

@@ -26,8 +26,11 @@ xdut vin 0 vout ref ibias trim0 trim1 trim2 trim3 trim4 sieldo
 iload vout 0 pwl(0 0 20u 0.1m 50u 0.1m 51u 10m 65u 10m 66u 0.1m 80u 0.1m 81u 10m 95u 10m 96u 0)
 
 .control
-save v(vout)
+set wr_singlescale
+set wr_vecnames
+save v(vout) @iload[current]
 tran 10n 110u
+wrdata load_step.dat v(vout) @iload[current]
 meas tran vbefore avg v(vout) from=45u to=50u
 meas tran vlow min v(vout) from=50u to=65u
 meas tran vloaded avg v(vout) from=63u to=65u

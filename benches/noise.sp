@@ -26,8 +26,12 @@ iload vout 0 10m
 .nodeset v(vout)=1.2 v(xdut.fb)=0.8 v(xdut.gate)={vdd - 1.0}
 
 .control
+set wr_singlescale
+set wr_vecnames
 op
 noise v(vout) vref dec 20 10 100k 1
+setplot noise1
+wrdata noise_spectrum.dat onoise_spectrum
 setplot noise2
 let vout_noise_uvrms = onoise_total * 1e6
 echo "vout_noise_uvrms = $&vout_noise_uvrms"

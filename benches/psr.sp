@@ -26,11 +26,14 @@ iload vout 0 10m
 .nodeset v(vout)=1.2 v(xdut.fb)=0.8 v(xdut.gate)={vdd - 1.0}
 
 .control
+set wr_singlescale
+set wr_vecnames
 save v(vout) v(vin)
 op
 let vout_dc = v(vout)
 echo "vout_dc = $&vout_dc"
 ac dec 20 100 10meg
+wrdata psr_vout.dat v(vout)
 let psr_db = -vdb(vout)
 meas ac psr_10k_db find psr_db at=10k
 meas ac psr_1k_db find psr_db at=1k

@@ -24,10 +24,13 @@ xdut vin 0 vout ref ibias trim0 trim1 trim2 trim3 trim4 sieldo
 rload vout 0 1.2k
 
 .control
-save v(vout)
+set wr_singlescale
+set wr_vecnames
+save v(vin) v(vout)
 
 * settle after a 10 us ramp
 tran 20n 110u
+wrdata startup_10us.dat v(vin) v(vout)
 meas tran vend find v(vout) at=110u
 meas tran vpeak max v(vout) from=0 to=110u
 let vout_error_pct = abs(vend - 1.2) / 1.2 * 100
@@ -39,6 +42,7 @@ alterparam ramp = 1m
 reset
 * steps up to 1 us: the peak agrees with a 200 ns limit within 10 uV at every corner
 tran 200n 1.2m 0 1u
+wrdata startup_1ms.dat v(vin) v(vout)
 meas tran vpeak_slow max v(vout) from=0 to=1.2m
 echo "vout_peak_1ms = $&vpeak_slow"
 .endc
