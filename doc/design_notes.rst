@@ -366,3 +366,22 @@ in which the devices are expanded, so a block simulated alone drew different val
 same block inside sieldo. Every block deck now instantiates the blocks in the order of
 ``cells/sieldo.spice`` up to the block under test, with the unused ones idle and every pin on
 ground. The model's V16 then lies within 2.5 uV of the transistors' on both samples.
+
+VOUT during a slow ramp below VIN 1 V
+-------------------------------------
+
+The plot of the 1 ms start-up (``make plots``, typical, extracted core) shows VOUT following VIN
+up to 0.86 V while VIN passes 0.6 to 0.95 V. VOUT then falls back to 0 V and stays there until
+the supply monitor releases the pass device at VIN 1.45 V, where it rises to 1.2 V. No row
+judges this, because the peak rows only bound VOUT under 1.26 V. A copy of the startup deck
+that also saved the pass gate, ``en`` and ``d1`` (run by hand at typical, outside the project)
+shows the cause. Below VIN 1 V the PMOS mirror to VIN is off (``d1`` under 0.2 V), while the
+IBIAS mirrors already sink, so the output-side cascode and its 12 uA sink pull the pass gate to
+0.1 to 0.3 V. The pull-up switch has ``en`` at VSS and so all of VIN as its Vsg, but below
+0.95 V it is too weak to win against the sink. From VIN 1.0 V it wins, the gate returns to VIN
+and the bleed discharges VOUT.
+
+This is not mended. Holding the cascode sinks off until the monitor releases, or a pull-up that
+wins from VIN 0.6 V, would remove the bump. Both change the drawn amplifier, so the mismatch
+listing and every extracted figure would have to be made again. The bump is on the pending list
+and in the datasheet.
