@@ -195,15 +195,21 @@ def divider_deck(header, cells, vcore):
     return "\n".join(lines)
 
 
-def pass_deck(header, cells):
-    lines = title_and_includes("sieldo model: pass device current over Vsg and Vsd", header, cells)
-    lines += [
-        "vin vin 0 2.5",
-        "vsg vin gate 0.8",
+def pass_circuit(vin, vsg, vsd, ac_on_gate=False):
+    return [
+        f"vin vin 0 {vin:.9g}",
+        f"vsg vin gate {vsg:.9g}" + (" ac 1" if ac_on_gate else ""),
         "vmeter out sink 0",
-        "vsd vin sink 1.3",
+        f"vsd vin sink {vsd:.9g}",
         "",
         *instances(xpass="vin gate out"),
+    ]
+
+
+def pass_deck(header, cells):
+    lines = title_and_includes("sieldo model: pass device current over Vsg and Vsd", header, cells)
+    lines += pass_circuit(2.5, 0.8, 1.3)
+    lines += [
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
@@ -222,16 +228,11 @@ def pass_deck(header, cells):
 
 def pass_noise_deck(header, cells, vin, vsg, vsd):
     lines = title_and_includes("sieldo model: pass device drain noise", header, cells)
+    lines += pass_circuit(vin, vsg, vsd, ac_on_gate=True)
     lines += [
-        f"vin vin 0 {vin:.9g}",
-        f"vsg vin gate {vsg:.9g} ac 1",
-        "vmeter out sink 0",
-        f"vsd vin sink {vsd:.9g}",
-        "",
         "* drain current as a voltage, 1 V per A",
         "hsense sense 0 vmeter 1",
         "",
-        *instances(xpass="vin gate out"),
         ".control",
         "set numdgt=12",
         "set wr_singlescale",

@@ -1,0 +1,234 @@
+sieldo datasheet
+================
+
+sieldo is a 1.2 V, 10 mA low-dropout regulator hard macro for IHP SG13G2 that needs no
+external capacitor. You feed it from a 1.6 to 3.6 V cell, give it a 0.8 V reference and a
+2 uA bias current, and set its output once with a 5-bit trim code. After one trim at 25 C,
+VIN 2.5 V and 1 mA it holds VOUT within 1% of 1.2 V over supply, load and temperature. The
+only output capacitor is 100 pF of MIM on the macro itself.
+
+The error amplifier drives a 6 mm hv PMOS pass device whose gate follows VIN through a PMOS
+mirror, so supply ripple sees the loop gain. The loop is compensated by a 6.5 pF capacitor
+from VOUT into the source of the output-side cascode. The feedback divider has 600 equal poly
+units and 32 taps, selected by lv PMOS switches that run from VOUT.
+
+Every figure below names its source: "extracted" means that the three drawn blocks
+(error_amp, comp_cap and trim_divider) were simulated from their extracted layout, with the pass
+device and the output capacitor as schematic. "Schematic" means every block as schematic, and
+"model" means the Python model in ``model/``. The runs are named in each section.
+
+Connecting sieldo
+-----------------
+
+============  ==============  ==============================  ===========================================
+Pin           Type            Range                           Description
+============  ==============  ==============================  ===========================================
+VIN           supply          1.6 to 3.6 V                    cell voltage, feeds the pass device and the amplifier
+VSS           ground          0 V                             the only ground, shared by every block
+VOUT          output          1.2 V, 0 to 10 mA               regulated output to the core supply
+REF           analog input    0.8 V                           reference, drives MOS gates only
+IBIAS         analog input    2 uA into the pin               bias current, sunk by a diode-connected hv NMOS to VSS
+TRIM0..TRIM4  static logic    0 V or the core supply          trim code, TRIM4 is the MSB
+============  ==============  ==============================  ===========================================
+
+The recommended operating conditions are those of the sign-off corners.
+
+=====================  ===============  ======================================================
+Condition              Range            Note
+=====================  ===============  ======================================================
+VIN                    1.6 to 3.6 V     every figure holds over this range
+Temperature            -20 to 85 C      trim at 25 C
+Load on VOUT           0 to 10 mA       steps with edges of 1 us or slower
+REF                    0.8 V            the testbenches drive it through 1 kohm
+IBIAS                  2 uA             the testbenches feed it from VIN, with 100 Mohm across
+Core supply for TRIM   1.08 to 1.32 V   logic high on a TRIM pin
+Capacitance on VOUT    100 pF on chip   more capacitance on VOUT has not been simulated
+=====================  ===============  ======================================================
+
+You must drive every TRIM pin from static logic. The TRIM inputs are lv inverters that run
+from VOUT, and a high level is the core supply that VOUT feeds. Code 16 (TRIM4 high, the others
+low) is the nominal code, and a higher code raises VOUT.
+
+REF and IBIAS carry no signal and can be routed as quiet DC nets. REF drives three MOS gates
+(the input pair, the overshoot clamp and the supply monitor) and draws no DC current. IBIAS is
+mirrored to every bias current, so the quiescent current scales with it.
+
+Electrical characteristics
+--------------------------
+
+CHARACTERISTICS
+
+Typical curves
+--------------
+
+The curves come from ``make plots``, which runs each bench at the typical corner (tt, VIN 2.5 V
+unless the caption says otherwise, 25 C) with the extracted core. The footnote of each picture
+names its bench and commit.
+
+.. image:: plot_trim.png
+
+.. image:: plot_loop_gain.png
+
+.. image:: plot_psr.png
+
+.. image:: plot_load_step.png
+
+.. image:: plot_startup_10us.png
+
+.. image:: plot_startup_1ms.png
+
+.. image:: plot_noise.png
+
+Trim procedure
+--------------
+
+The trim needs one measurement. The offset of the amplifier and the divider's error are both
+in it, so only the divider's unit counts enter the calculation.
+
+1. Power sieldo at VIN 2.5 V and 25 C with REF at 0.8 V and IBIAS at 2 uA, and load VOUT with
+   1 mA in total.
+2. Set code 16 (TRIM4 high, TRIM3 to TRIM0 low).
+3. Wait 100 us after VIN is up, then measure VOUT. This is V16. Measure it to 0.3 mV or better,
+   because one code step is about 3 mV.
+4. Pick the code k from 0 to 31 whose predicted output V16 x 400 / (416 - k) lies closest to
+   1.2 V. This is close to k = 416 - 333.3 x V16, rounded.
+5. If the ideal k lies below 0 or above 31, use 0 or 31. The output then misses 1.2 V by the
+   rest, because V16 lay outside 1.155 to 1.248 V.
+6. Store k and drive TRIM4 to TRIM0 with it from then on.
+
+For example, V16 = 1.203070 V gives k = 15 and a predicted output of 1.200070 V. The function
+``pick_code`` in ``model/trim.py`` carries out steps 4 and 5.
+
+The procedure was run on 100 mismatch samples of the typical process, each swept over VIN,
+load and both temperature ends after its trim. MISMATCH
+
+Start-up and load release
+-------------------------
+
+STARTUP
+
+Behaviour on bad inputs
+-----------------------
+
+The table gives what sieldo does when an input is missing or out of range. Only the rows with a
+run behind them are known; the others are stated as not simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 52 30
+
+   * - Input
+     - What happens
+     - Run
+   * - TRIM pin floating
+     - A floating input can rest at any level, and half of VOUT is the worst for its inverter.
+       With TRIM4 held at 0.6 V, VOUT fell from code 16's output to 1.156 to 1.169 V, and VIN
+       drew 3.7 to 32.7 uA more (slow_cold to fast_hot). With TRIM0 held at 0.6 V, VOUT moved by
+       less than 0.1 mV and VIN drew 3.2 to 22.5 uA more. VOUT stays inside the trim range, but
+       it is not trimmed, so you must drive every pin.
+     - ``trim_mid`` bench, every corner, extracted, commit fe837c8
+   * - IBIAS missing
+     - The supply monitor has no tail current, so its output falls to VSS, the pull-up holds
+       the pass gate at VIN, and VOUT stays at 29 mV with nothing on it.
+     - ``no_bias``, fast_hot, schematic, commit 3718922
+   * - IBIAS 20% low (1.6 uA)
+     - The output regulates at 1.205 V.
+     - ``no_bias``, fast_hot, schematic, commit 3718922
+   * - REF or IBIAS late
+     - VOUT stays low until both are present and then rises without overshoot. With either
+       arriving 50 us after VIN the peak was 1.204 V.
+     - ``late_inputs``, slow_cold, schematic, commit 3718922
+   * - VIN below 1.6 V
+     - From about 1.45 V the monitor releases the pass device and the output regulates, but
+       nothing between 1.45 and 1.6 V is specified. Below 1.45 V the pass device is held off,
+       except below 1 V on a slow ramp (see Start-up and load release).
+     - ``startup``, 1 ms ramp, extracted
+   * - REF missing or wrong
+     - The loop holds ``fb`` at REF, so VOUT follows REF x 1.5. Not simulated.
+     - none
+
+Devices over their rating
+-------------------------
+
+The kit's hv models carry their own over-voltage warnings (SWSOA). The ``soa`` bench turns them
+on at fast_hot, ramps VIN to 3.6 V in 10 us and then steps the load from 0.1 to 10 mA and back.
+``make soa`` lists every device whose warning names a voltage over its limit. The list below
+comes from that bench with every block as schematic, so that the devices keep their names
+(``signoff sim signoff/sieldo.toml soa --corner fast_hot --schematic``, commit 42bba5e).
+
+===================  ============  ====  =======  ========  ==========================
+Device               Model         Pair  Limit V  Worst V   Time points with a warning
+===================  ============  ====  =======  ========  ==========================
+xamp.xc2             sg13_hv_nmos  Vdb   1.60     3.538     11,917
+xamp.xm4             sg13_hv_nmos  Vdb   1.60     3.308     11,789
+xamp.xm3             sg13_hv_nmos  Vdb   1.60     2.966     11,666
+xamp.xmb1            sg13_hv_nmos  Vdb   1.60     2.955     11,666
+xamp.xc1             sg13_hv_nmos  Vdb   1.60     2.813     11,606
+xpass.xp1 to xp15    sg13_hv_pmos  Vdb   1.60     2.509     11,436
+xamp.xmp2            sg13_hv_pmos  Vdb   1.60     2.197     11,376
+xamp.xmb0            sg13_hv_nmos  Vgs   3.00     3.613     1
+xamp.xmb0            sg13_hv_nmos  Vds   3.00     3.613     1
+xamp.xmb0            sg13_hv_nmos  Vdb   1.60     2.401     1
+===================  ============  ====  =======  ========  ==========================
+
+The entries with more than 11,000 warnings hold for the whole run in regulation. They are the
+drains of the hv cascodes, of the bias branch, of the supply monitor's pair and of the pass
+device, which stand off up to VIN by design, against the models' 1.6 V drain-to-bulk limit. No
+gate stands more than 3.0 V from another terminal in regulation. The IBIAS diode xmb0 is
+flagged at one time point of the VIN ramp, which has not been looked into. The extracted run
+(``make soa``, same commit) flags the same devices and worst values under the extracted device
+names, some of them as Vsb where extraction swapped source and drain.
+
+Layout
+------
+
+The three blocks below are drawn in Magic from the kit's device generators, each with zero
+DRC errors in the kit's deck and an LVS match (``signoff run --release signoff/NAME.toml``,
+each SIGNOFF PASS). The pass device, the output capacitor and the top-level routes are not
+drawn yet. The output capacitor alone is sixteen MIM squares of 64.7 um.
+
+============  ===========  ===============================================================
+Block         Area         Contents
+============  ===========  ===============================================================
+error_amp     12,495 um2   common-centroid input pair with dummies, interdigitated mirror, matched cascodes and sinks, substrate tie ring
+comp_cap      4,489 um2    one 65.8 um MIM square, top plate on ``comp``
+trim_divider  5,399 um2    600 rppd units in one equal-pitch array with end dummies, the selector and the TRIM inverters
+============  ===========  ===============================================================
+
+.. image:: error_amp_layout.png
+
+.. image:: comp_cap_layout.png
+
+.. image:: trim_divider_layout.png
+
+The model
+---------
+
+``model/ldo.py`` predicts the output from block simulations of the same corner and sample. The
+amplifier's input offset Vos is tabulated against its gate level and VIN, so the finite loop
+gain is part of the table. The divider gives beta(k) for every code with VOUT forced, and the
+pass device's table gives the gate level Vg that carries the load and the blocks' own current.
+The model then solves VOUT = (REF + Vos(Vg, VIN)) / beta(k). For the noise it integrates the
+amplifier's input noise, the divider's noise at ``fb`` and the pass device's drain noise from
+10 Hz to 100 kHz, each shaped by a one-pole loop gain built from the same tables.
+
+You can use the model for records too long for transistors, such as the spread of V16 over
+many samples. The ``model`` bench compares it with the whole circuit.
+
+================================  ===========  ===========  ===============================
+Figure at typical (25 C)          Model        Transistors  Difference
+================================  ===========  ===========  ===============================
+VOUT at code 16, VIN 2.5 V, 1 mA  1.201244 V   1.201246 V   -2.4 uV
+Output noise, 10 Hz to 100 kHz    57.56 uVrms  57.42 uVrms  +0.25%, against the ``.noise`` run
+================================  ===========  ===========  ===============================
+
+The figures come from ``signoff sim signoff/sieldo.toml model --corner typical`` on commit
+864b39b, extracted core. At typical the trim picks code 16, so the model and the transistors
+are compared at that code. The model's loop gain has one pole, so it does not follow the
+loop's shape above 1 MHz, but in the noise band the loop gain is large and the closed loop
+passes the noise at ``fb`` to VOUT as 1/beta within 1%.
+
+Open items
+----------
+
+OPEN

@@ -53,14 +53,11 @@ the blocks.
 | IBIAS | analog input | 2 uA into the pin | bias current, sunk by a diode to VSS |
 | TRIM0 to TRIM4 | static logic | 0 V or the core supply | trim code, TRIM4 is the MSB; code 16 is nominal and a higher code raises VOUT |
 
-You must drive every TRIM pin. The TRIM inverters run from VOUT, so a floating pin selects some
-tap or joins two, and VOUT stays within the tap string's range of about 4% of 1.2 V. With
-IBIAS missing, the pull-up holds the pass device off and VOUT stays near 0 V (29 mV at
-fast_hot in the `no_bias` bench). With IBIAS 20% low the output still regulates (1.205 V at
-fast_hot). Below VIN of about 1.45 V the supply monitor holds the pass device off, so VOUT stays
-near 0 V. Between that and 1.6 V the output regulates but is not specified. If IBIAS or REF
-arrives after VIN, VOUT rises only once both are there, and stays under 1.21 V
-(`late_inputs` bench, 50 us late, every corner).
+You must drive every TRIM pin. With IBIAS missing, the pull-up holds the pass device off and
+VOUT stays near 0 V. Below VIN of about 1.45 V the supply monitor holds the pass device off,
+except that on a slow ramp VOUT follows VIN up to about 0.86 V while VIN passes 0.6 to 0.95 V.
+The datasheet, `doc/datasheet.rst`, gives the electrical characteristics, the trim procedure,
+the behaviour on bad inputs and the typical curves.
 
 ## Results
 
@@ -126,6 +123,20 @@ The open items are listed in `signoff/pending`, which CI prints.
 Trim once at 25 C, VIN 2.5 V and 1 mA. Set code 16, measure VOUT as V16, and pick the code k
 whose predicted output V16 x 400 / (416 - k) is closest to 1.2 V. `model/trim.py` does this and
 clamps to codes 0 and 31. The range is about -3.85% to +3.90% of the output at code 16.
+`make mismatch` runs the procedure on 100 mismatch samples and writes `doc/mismatch.rst`.
+
+## Model
+
+`model/ldo.py` computes the output from block simulations: VOUT = (REF + Vos(Vg, VIN)) /
+beta(k), where Vg is the pass-gate level that carries the load and the blocks' own current.
+It also integrates the output noise of the amplifier, the divider and the pass device, each
+shaped by the loop. The `model` bench runs the blocks alone from their extraction, the whole
+circuit at code 16 and at the code that the trim picks, and prints the model against the
+transistors at that code.
+
+sieldo has no clocked or synthesised logic, so no OpenROAD flow, Icarus reset test or logic
+fault applies. The TRIM inverters and switches are transistors inside trim_divider, and the
+`trim` bench runs every code.
 
 ## Running
 
@@ -144,6 +155,8 @@ PASS, is a sign-off. SIGNOFF OPEN means that everything that failed is listed in
 | `make crossings` | runs each block's shortest bench at the crossings and writes `doc/crossings.rst` |
 | `make pictures` | writes the layout pictures `doc/*_layout.png` |
 | `make soa` | runs the fast_hot SWSOA bench and lists the devices over their rating |
+| `make mismatch` | runs the trim and the model on 100 mismatch samples at typical (about 2 hours on 8 cores) and writes `doc/mismatch.rst` |
+| `make plots` | runs the benches of the datasheet's curves at typical and writes `doc/plot_*.png` (installs matplotlib where it is missing) |
 | `make cells` | regenerates `cells/trim_divider.spice` |
 
 CI runs `.ci/run`, which installs what it uses and runs `make layout test rules signoff`.
@@ -159,8 +172,9 @@ block as schematic).
 | `cells/` | one subcircuit a file |
 | `layout/` | one Magic script a drawn block, the GDS finishing step, the rule script and the picture script |
 | `crossings/` | the crossings configuration and its report script |
+| `mismatch/` | the model's mismatch configuration and the listing script |
 | `benches/` | ngspice decks and their Python measurements |
-| `model/` | the trim procedure |
+| `model/` | the trim procedure, the model of output error and noise, and its table readers |
 | `signoff/` | the locked limits and corners, the sign-off configuration, the pending list |
 | `tests/` | Python tests, their cases in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | design notes, the design review, the crossings and the layout pictures |
+| `doc/` | the datasheet and its curves, design notes, the design review, the crossings, the mismatch listing and the layout pictures |
