@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(CONFIGS))
 
-.PHONY: all setup cells layout rules pictures test signoff pending soa review crossings mismatch mismatch_trimmed mismatch_model plots clean
+.PHONY: all setup cells layout rules pictures test signoff pending soa review crossings mismatch mismatch_trimmed mismatch_model mismatch_report plots clean
 
 # drawn blocks, one Magic script each
 LAYOUT_CELLS := $(basename $(notdir $(wildcard layout/*.tcl)))
@@ -89,7 +89,13 @@ crossings: layout
 MISMATCH_SAMPLES ?= 100
 MISMATCH_JOBS ?= 8
 mismatch: mismatch_trimmed mismatch_model
-	$(PYTHON) mismatch/report.py build/mismatch $(MISMATCH_SAMPLES) > doc/mismatch.rst.new && mv doc/mismatch.rst.new doc/mismatch.rst
+	@$(MAKE) --no-print-directory mismatch_report
+
+# write the listing from the runs already in build/mismatch
+mismatch_report:
+	$(PYTHON) mismatch/report.py build/mismatch $(MISMATCH_SAMPLES) > doc/mismatch.rst.new \
+	  || { rm -f doc/mismatch.rst.new; exit 1; }
+	mv doc/mismatch.rst.new doc/mismatch.rst
 
 # trimmed runs from the sign-off configuration, whose mismatch row has samples; the model from
 # mismatch/mismatch.toml, which gives the model bench the same seeds
