@@ -36,7 +36,7 @@ The recommended operating conditions are those of the sign-off corners.
 =====================  ===============  ======================================================
 Condition              Range            Note
 =====================  ===============  ======================================================
-VIN                    1.6 to 3.6 V     every figure holds over this range
+VIN                    1.6 to 3.6 V     the specification's range, every row runs at its ends
 Temperature            -20 to 85 C      trim at 25 C
 Load on VOUT           0 to 10 mA       steps with edges of 1 us or slower
 REF                    0.8 V            the testbenches drive it through 1 kohm
@@ -56,7 +56,164 @@ mirrored to every bias current, so the quiescent current scales with it.
 Electrical characteristics
 --------------------------
 
-CHARACTERISTICS
+The table gives each figure at the typical corner (tt, 25 C, VIN 2.5 V unless stated) and the
+least and greatest over the three sign-off corners (typical; slow_cold: ss, -20 C, VIN 1.6 V;
+fast_hot: ff, 85 C, VIN 3.6 V, each with the passives' matching corner). All of them come from
+one whole run, ``signoff run --release signoff/sieldo.toml`` on commit 16fe676, with the drawn
+blocks extracted, except where the Source column names another run. Where a row is taken at
+two supplies or temperatures, the typical column gives both.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 26 8 12 8 8 12
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source
+   * - Output error after trim
+     - trimmed at 25 C, VIN 2.5 V, 1 mA; then VIN 1.6 to 3.6 V, 0 to 10 mA, at -20 and 85 C
+     -
+     - 0.18, 0.35
+     - 0.44
+     - % of 1.2 V
+     - extracted
+   * - Output error after trim, mismatch
+     - as above, typical process, 30 samples at -20 and 85 C
+     -
+     -
+     - 0.39
+     - % of 1.2 V
+     - extracted
+   * - Output error after trim, mismatch
+     - as above, 100 samples
+     -
+     -
+     - 0.405
+     - % of 1.2 V
+     - extracted, ``doc/mismatch.rst``
+   * - Output at code 16 (V16)
+     - 25 C, VIN 2.5 V, 1 mA, before trim
+     - 1.1882
+     - 1.2012
+     - 1.2114
+     - V
+     - extracted; min and max over 100 mismatch samples
+   * - Trim range up, code 31 against code 16
+     -
+     - 3.896
+     - 3.896
+     - 3.896
+     - %
+     - extracted
+   * - Trim range down, code 0 against code 16
+     -
+     - 3.846
+     - 3.846
+     - 3.846
+     - %
+     - extracted
+   * - Largest trim step
+     - between adjacent codes
+     - 0.2597
+     - 0.2597
+     - 0.2597
+     - %
+     - extracted
+   * - Phase margin, no load
+     - VIN 1.6 and 3.6 V
+     - 60.5
+     - 61.7, 61.5
+     - 63.2
+     - deg
+     - extracted
+   * - Phase margin, 10 mA
+     - VIN 1.6 and 3.6 V
+     - 49.8
+     - 58.5, 53.7
+     - 65.5
+     - deg
+     - extracted
+   * - Undershoot
+     - 0.1 to 10 mA in 1 us
+     - 69.3
+     - 84.7
+     - 109.2
+     - mV
+     - extracted
+   * - Overshoot on a step down
+     - 10 to 0.1 mA in 1 us
+     - 98.7
+     - 122.3
+     - 158.4
+     - mV
+     - extracted, ``load_step`` bench, no row
+   * - Overshoot on release
+     - 10 to 0 mA in 1 us
+     - 113.6
+     - 142.1
+     - 183.5
+     - mV
+     - extracted; misses the project's 150 mV aim
+   * - Load regulation
+     - 0.1 to 10 mA, settled
+     - 1.74
+     - 2.11
+     - 3.94
+     - mV
+     - extracted, ``load_step`` bench, no row
+   * - Supply rejection at 10 kHz
+     - 10 mA, VIN 1.8 V
+     - 52.2
+     - 54.0
+     - 55.3
+     - dB
+     - extracted
+   * - Quiescent current from VIN
+     - no load, VIN 3.6 V, IBIAS included
+     -
+     - 90.4
+     -
+     - uA
+     - extracted, typical corner only
+   * - Output error after start-up
+     - 100 us after a 10 us VIN ramp, 1 mA
+     - 0.079
+     - 0.104
+     - 0.182
+     - % of 1.2 V
+     - extracted
+   * - Peak output during start-up
+     - 10 us VIN ramp, 1 mA
+     - 1.2010
+     - 1.2086
+     - 1.2148
+     - V
+     - extracted
+   * - Peak output during start-up
+     - 1 ms VIN ramp, 1 mA
+     - 1.2016
+     - 1.2021
+     - 1.2023
+     - V
+     - extracted
+   * - Output noise
+     - 10 Hz to 100 kHz, 10 mA, from ``.noise``
+     - 51.2
+     - 57.4
+     - 66.1
+     - uVrms
+     - extracted, estimate; misses the stretch aim of 60 uVrms
+   * - Model against transistors
+     - trimmed output, 25 C, VIN 2.5 V, 1 mA
+     -
+     - 0.0024
+     -
+     - mV
+     - model, typical corner only
 
 Typical curves
 --------------
@@ -100,12 +257,34 @@ For example, V16 = 1.203070 V gives k = 15 and a predicted output of 1.200070 V.
 ``pick_code`` in ``model/trim.py`` carries out steps 4 and 5.
 
 The procedure was run on 100 mismatch samples of the typical process, each swept over VIN,
-load and both temperature ends after its trim. MISMATCH
+load and both temperature ends after its trim (``make mismatch``, extracted core, listed in
+``doc/mismatch.rst``). Every sample stayed within 1%, the worst at 0.405% (85 C, VIN 1.6 V, no
+load), and no code was clamped. V16 spread with a sigma of 4.66 mV, from 1.1882 to 1.2114 V,
+well inside the 1.155 to 1.248 V that the trim range can correct, and the picked codes ran from
+12 to 20.
 
 Start-up and load release
 -------------------------
 
-STARTUP
+With VIN ramping from 0 V to its final value in 10 us and 1 mA of load, VOUT is within 0.18% of
+1.2 V 100 us later at every corner and never rises above 1.215 V. VOUT passes 1 V when VIN has
+reached 1.6 to 2.0 V, depending on the corner, and before that it stays under 0.14 V.
+
+On a slow ramp VOUT shows a bump below VIN 1 V. With a 1 ms ramp VOUT follows VIN up to 0.72
+to 0.96 V while VIN passes about 0.5 to 1.04 V (fast_hot to slow_cold). Below 1 V the PMOS
+mirror of the amplifier is off while the bias sinks already work, so the output side pulls the
+pass gate low and the pull-up switch is too weak to hold it. VOUT then falls back to 0 V and
+rises to 1.2 V once VIN reaches 1.47 to 1.48 V, where the supply monitor releases the pass
+device. The peak of the whole ramp is 1.202 V. If the core that VOUT feeds can be upset by a
+short 0.7 to 1 V pulse while the cell voltage rises slowly, hold it in reset until VIN has
+passed 1.6 V. The figures come from the ``startup`` runs of the whole run named above
+(extracted core), read from their waveforms.
+
+A load step from 0.1 to 10 mA in 1 us dips VOUT by at most 109 mV and a step back by at most
+158 mV, each settling within a few microseconds (see the load-step curve). Releasing 10 mA to
+nothing in 1 us raises VOUT by up to 184 mV at fast_hot, so the load must tolerate about 1.39 V
+for about a microsecond. This misses the project's own 150 mV aim, which comes from the 1.32 V
+top of the core supply, and is listed under Open items.
 
 Behaviour on bad inputs
 -----------------------
@@ -135,13 +314,13 @@ run behind them are known; the others are stated as not simulated.
      - The output regulates at 1.205 V.
      - ``no_bias``, fast_hot, schematic, commit 3718922
    * - REF or IBIAS late
-     - VOUT stays low until both are present and then rises without overshoot. With either
-       arriving 50 us after VIN the peak was 1.204 V.
+     - VOUT stays low until both are present and then rises to 1.2 V. With either arriving
+       50 us after VIN the peak was 1.204 V.
      - ``late_inputs``, slow_cold, schematic, commit 3718922
    * - VIN below 1.6 V
-     - From about 1.45 V the monitor releases the pass device and the output regulates, but
-       nothing between 1.45 and 1.6 V is specified. Below 1.45 V the pass device is held off,
-       except below 1 V on a slow ramp (see Start-up and load release).
+     - From VIN 1.47 to 1.48 V the monitor releases the pass device and the output regulates,
+       but nothing under 1.6 V is specified. Below that the pass device is held off, except
+       below 1 V on a slow ramp (see Start-up and load release).
      - ``startup``, 1 ms ramp, extracted
    * - REF missing or wrong
      - The loop holds ``fb`` at REF, so VOUT follows REF x 1.5. Not simulated.
@@ -231,4 +410,17 @@ passes the noise at ``fb`` to VOUT as 1/beta within 1%.
 Open items
 ----------
 
-OPEN
+These items are open. CI prints the project's list of them, ``signoff/pending``, on every run.
+
+- Load release. VOUT rises by up to 184 mV when 10 mA is released in 1 us (fast_hot,
+  extracted), against the project's 150 mV aim. The gate pull-up is class A, and a class-AB
+  pull-up has not been tried yet.
+- Output noise. 66.1 uVrms at fast_hot against the specification's stretch aim of 60 uVrms.
+- Slow ramps below VIN 1 V. VOUT follows VIN up to 0.86 V while VIN passes 0.6 to 0.95 V, as
+  described under Start-up and load release.
+- Layout. The pass device, the output capacitor and the top-level routes are not drawn, so
+  sieldo is not yet one drawn macro. Their figures come from the schematic with estimated wire
+  loads.
+- Not simulated. A power-down mode (later work in the specification), more capacitance on
+  VOUT than the on-chip 100 pF, a missing REF, and the single SWSOA warning of the IBIAS diode
+  during the VIN ramp.

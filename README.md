@@ -64,10 +64,11 @@ the behaviour on bad inputs and the typical curves.
 The table gives the worst figure of each row of the specification over its corners. error_amp,
 comp_cap and trim_divider are simulated from their extraction (capacitance only) in every row,
 with the pass device and the output capacitor as schematic, so "extracted" below means the
-drawn core. The figures come from `signoff run signoff/sieldo.toml`, run on 2026-12-25 on commit
-4fc3e2a, which ended in SIGNOFF OPEN with the model row and the release row failing, both on
-the pending list. The noise figure was printed by that run's deck; its post script then stopped
-on the extracted divider's names, which the next commit mends.
+drawn core. The figures come from `signoff run --release signoff/sieldo.toml`, run on
+2026-12-25 on commit 16fe676. It ended in SIGNOFF FAIL, because a release allows no open item,
+with only the release row failing (on the pending list, so a plain `signoff run` ends in
+SIGNOFF OPEN) and the noise stretch row missed. The three planted faults were caught. The
+datasheet gives the typical and least figures as well.
 
 | Row | Figure | Limit | Worst corner | From |
 |---|---|---|---|---|
@@ -83,16 +84,20 @@ on the extracted divider's names, which the next commit mends.
 | psr at 10 kHz | 52.2 dB | at least 40 dB | fast_hot, VIN 1.8 V | extracted |
 | quiescent | 90.4 uA | at most 100 uA | typical, VIN 3.6 V | extracted |
 | startup | 0.18% | at most 1% | fast_hot | extracted |
+| model_agreement | 0.0024 mV | at most 2 mV | typical | model against the extracted core |
 | startup_peak_fast_ramp (10 us) | 1.215 V | at most 1.26 V | fast_hot | extracted |
 | startup_peak_slow_ramp (1 ms) | 1.202 V | at most 1.26 V | fast_hot | extracted |
 | release_overshoot | 184 mV | at most 150 mV | fast_hot | extracted, missed |
-| model_agreement | none | at most 2 mV | typical | model (not built) |
 | noise (stretch) | 66.1 uVrms | at most 60 uVrms | fast_hot | extracted, missed |
+
+The trim procedure on 100 mismatch samples (`make mismatch`, `doc/mismatch.rst`) kept every
+sample within 0.405% after trim, and the model's V16 followed the transistors' within 2.8 uV on
+every sample.
 
 The three startup and release rows are the project's own, from the core supply's 1.32 V top.
 
 Each drawn block also has its own configuration of kind analog, with zero DRC errors in the
-kit's deck, an LVS match and one row on the block alone (`signoff run signoff/NAME.toml`, each ending in SIGNOFF PASS on the layout of commit 4fc3e2a). The areas are signoff's `CELL.area_um2`.
+kit's deck, an LVS match and one row on the block alone (`signoff run --release signoff/NAME.toml`, each ending in SIGNOFF PASS on commit fe837c8). The areas are signoff's `CELL.area_um2`.
 
 | Block | Area | Row | Figure, worst corner |
 |---|---|---|---|
@@ -155,7 +160,7 @@ PASS, is a sign-off. SIGNOFF OPEN means that everything that failed is listed in
 | `make crossings` | runs each block's shortest bench at the crossings and writes `doc/crossings.rst` |
 | `make pictures` | writes the layout pictures `doc/*_layout.png` |
 | `make soa` | runs the fast_hot SWSOA bench and lists the devices over their rating |
-| `make mismatch` | runs the trim and the model on 100 mismatch samples at typical (about 2 hours on 8 cores) and writes `doc/mismatch.rst` |
+| `make mismatch` | runs the trim and the model on 100 mismatch samples at typical (about two hours here, with five and two workers side by side) and writes `doc/mismatch.rst` |
 | `make plots` | runs the benches of the datasheet's curves at typical and writes `doc/plot_*.png` (installs matplotlib where it is missing) |
 | `make cells` | regenerates `cells/trim_divider.spice` |
 
