@@ -305,7 +305,7 @@ run behind them are known; the others are stated as not simulated.
        drew 3.7 to 32.7 uA more (slow_cold to fast_hot). With TRIM0 held at 0.6 V, VOUT moved by
        less than 0.1 mV and VIN drew 3.2 to 22.5 uA more. VOUT stays inside the trim range, but
        it is not trimmed, so you must drive every pin.
-     - ``trim_mid`` bench, every corner, extracted, commit fe837c8
+     - ``trim_mid`` bench, every corner, extracted; slow_cold and fast_hot on commit fe837c8, typical on its parent with the same bench not yet committed
    * - IBIAS missing
      - The supply monitor has no tail current, so its output falls to VSS, the pull-up holds
        the pass gate at VIN, and VOUT stays at 29 mV with nothing on it.
