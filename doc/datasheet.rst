@@ -50,8 +50,8 @@ from VOUT, and a high level is the core supply that VOUT feeds. Code 16 (TRIM4 h
 low) is the nominal code, and a higher code raises VOUT.
 
 REF and IBIAS carry no signal and can be routed as quiet DC nets. REF drives three MOS gates
-(the input pair, the overshoot clamp and the supply monitor) and draws no DC current. IBIAS is
-mirrored to every bias current, so the quiescent current scales with it.
+(the input pair, the overshoot clamp and the supply monitor) and draws no DC current. Every
+bias current is mirrored from IBIAS, so most of the quiescent current scales with it.
 
 Electrical characteristics
 --------------------------
@@ -271,9 +271,10 @@ With VIN ramping from 0 V to its final value in 10 us and 1 mA of load, VOUT is 
 reached 1.6 to 2.0 V, depending on the corner, and before that it stays under 0.14 V.
 
 On a slow ramp VOUT shows a bump below VIN 1 V. With a 1 ms ramp VOUT follows VIN up to 0.72
-to 0.96 V while VIN passes about 0.5 to 1.04 V (fast_hot to slow_cold). Below 1 V the PMOS
-mirror of the amplifier is off while the bias sinks already work, so the output side pulls the
-pass gate low and the pull-up switch is too weak to hold it. VOUT then falls back to 0 V and
+to 0.96 V while VIN passes about 0.5 to 1.04 V (fast_hot to slow_cold). A run at typical that
+saved the pass gate shows the cause. Below 1 V the PMOS mirror of the amplifier is off while
+the bias sinks already work, so the output side pulls the pass gate low and the pull-up switch
+is too weak to hold it. VOUT then falls back to 0 V and
 rises to 1.2 V once VIN reaches 1.47 to 1.48 V, where the supply monitor releases the pass
 device. The peak of the whole ramp is 1.202 V. If the core that VOUT feeds can be upset by a
 short 0.7 to 1 V pulse while the cell voltage rises slowly, hold it in reset until VIN has
