@@ -12,7 +12,7 @@ import trimmed  # noqa: E402
 from model import ldo  # noqa: E402
 from model.tables import TableError, read_columns  # noqa: E402
 from model.trim import MEASURED_CODE, pick_code  # noqa: E402
-from trimmed import BenchError, check_settled, parse_values, run_ngspice  # noqa: E402
+from trimmed import BenchError, check_settled, parse_values, run_ngspice, trim_levels  # noqa: E402
 
 TRIM_TEMP = trimmed.TRIM_TEMP
 TRIM_VIN = trimmed.TRIM_VIN
@@ -148,10 +148,6 @@ def amplifier_ac_deck(header, cells, vin, vsg):
         "",
     ]
     return "\n".join(lines)
-
-
-def trim_levels(code, vcore):
-    return [vcore if (code >> bit) & 1 else 0.0 for bit in range(5)]
 
 
 def divider_deck(header, cells, vcore):
@@ -303,6 +299,13 @@ def check_temperature(text, name):
         raise BenchError(f"{name}: analyses ran at {sorted(set(temps))} C, expected {TRIM_TEMP:g} C")
 
 
+def settled_vout(deck, folder, name):
+    """VOUT at the end of a whole-circuit run, checked for settling."""
+    values = simulate(deck, folder, name, ["v16_final", "v16_before"])
+    check_settled([(values["v16_final"], values["v16_before"])])
+    return values["v16_final"]
+
+
 def simulate(deck, folder, name, values=()):
     text = run_ngspice(deck, folder, name)
     check_temperature(text, name)
@@ -402,21 +405,14 @@ def main():
           f"gate {model16.vg:.4f} V", flush=True)
 
     # transistors at code 16, the trim, and the transistors at the picked code
-    text = run_ngspice(whole_deck(header, cells, top, include_top, vcore, MEASURED_CODE), folder, "whole16")
-    check_temperature(text, "whole16")
-    run = parse_values(text, ["v16_final", "v16_before"])
-    check_settled([(run["v16_final"], run["v16_before"])])
-    v16 = run["v16_final"]
+    v16 = settled_vout(whole_deck(header, cells, top, include_top, vcore, MEASURED_CODE), folder, "whole16")
     result = pick_code(v16)
     print(result.message, flush=True)
     if result.code == MEASURED_CODE:
         trimmed_volts = v16
     else:
-        text = run_ngspice(whole_deck(header, cells, top, include_top, vcore, result.code), folder, "whole_trimmed")
-        check_temperature(text, "whole_trimmed")
-        run = parse_values(text, ["v16_final", "v16_before"])
-        check_settled([(run["v16_final"], run["v16_before"])])
-        trimmed_volts = run["v16_final"]
+        trimmed_volts = settled_vout(whole_deck(header, cells, top, include_top, vcore, result.code), folder,
+                                     "whole_trimmed")
     model_trimmed = ldo.vout_dc(result.code, TRIM_VIN, TRIM_LOAD, amp, divider, device)
     print(f"code {result.code}: model {model_trimmed:.6f} V, transistors {trimmed_volts:.6f} V", flush=True)
 
@@ -447,9 +443,8 @@ def main():
           f"gm {gm_pass * 1e3:.2f} mS, Rout {r_out:.1f} ohm", flush=True)
 
     # whole circuit noise
-    text = run_ngspice(whole_noise_deck(header, cells, top, include_top), folder, "whole_noise")
-    check_temperature(text, "whole_noise")
-    noise_circuit = parse_values(text, ["vout_noise_uvrms"])["vout_noise_uvrms"] * 1e-6
+    noise_circuit = simulate(whole_noise_deck(header, cells, top, include_top), folder, "whole_noise",
+                             ["vout_noise_uvrms"])["vout_noise_uvrms"] * 1e-6
 
     # figures
     print(f"trim_code = {result.code}")

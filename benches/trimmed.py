@@ -148,6 +148,11 @@ def trim_settle_lines():
     ]
 
 
+def trim_levels(code, vcore):
+    """TRIM0 to TRIM4 levels of a code."""
+    return [vcore if (code >> bit) & 1 else 0.0 for bit in range(5)]
+
+
 def control_trim():
     return "\n".join([".control", "set numdgt=12", "save v(vout)", *trim_settle_lines(), ".endc", ".end", ""])
 
@@ -158,8 +163,7 @@ def control_sweep(code, vcore, temp, schedule):
 
     # apply the picked code and the run's temperature
     lines.append(f"option temp={temp:g}")
-    for bit in range(5):
-        level = vcore if (code >> bit) & 1 else 0.0
+    for bit, level in enumerate(trim_levels(code, vcore)):
         lines.append(f"alter vtrim{bit} dc = {level:.9g}")
     lines.append(f"tran {TIME_STEP} {ends[-1]:.9g}")
 

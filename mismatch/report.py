@@ -10,7 +10,6 @@ import textwrap
 from dataclasses import dataclass, field
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[1]
 LIMIT_PCT = 1.0
 TEMPS = ("-20", "85")
 TRIMMED_FIGURES = ("trim_code", "v16", "vout_error_pct", "worst_vin", "worst_load_ma")

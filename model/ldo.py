@@ -3,7 +3,7 @@
 import math
 from dataclasses import dataclass
 
-from model.tables import TableError, check_increasing, check_not_rising, interpolate
+from model.tables import TableError, bracket, check_increasing, check_not_rising, interpolate
 
 
 @dataclass
@@ -38,19 +38,6 @@ def ref(amp):
     return amp.ref
 
 
-def _between(x, xs, what):
-    """Index pair around x in a rising list, and the share of the way to the upper one."""
-    check_increasing(xs, what)
-    if not xs[0] <= x <= xs[-1]:
-        raise TableError(f"{what}: {x:.6g} lies outside the table ({xs[0]:.6g} to {xs[-1]:.6g})")
-    if x in xs:
-        return xs.index(x), xs.index(x), 0.0
-    for upper in range(1, len(xs)):
-        if x <= xs[upper]:
-            return upper - 1, upper, (x - xs[upper - 1]) / (xs[upper] - xs[upper - 1])
-    raise TableError(f"{what}: no interval holds {x!r}")
-
-
 def check_amplifier(amp):
     """The offset must never rise as the gate is pulled lower, or the loop has no single level."""
     check_increasing(amp.vin, "amplifier VIN")
@@ -65,7 +52,7 @@ def check_amplifier(amp):
 
 
 def _along_vin(vg, vin, amp, values, what):
-    low, high, share = _between(vin, amp.vin, "amplifier VIN")
+    low, high, share = bracket(vin, amp.vin, "amplifier VIN")
     at_low = interpolate(vin - vg, amp.vsg[low], values[low], f"{what} at VIN {amp.vin[low]:g} V")
     at_high = interpolate(vin - vg, amp.vsg[high], values[high], f"{what} at VIN {amp.vin[high]:g} V")
     return at_low + share * (at_high - at_low)
@@ -126,7 +113,7 @@ def check_pass(device):
 
 def pass_current(vsg, vsd, device):
     """Drain current I(Vsg, Vsd), interpolated in log I along Vsg and linearly along Vsd."""
-    low, high, share = _between(vsd, device.vsd, "pass device Vsd")
+    low, high, share = bracket(vsd, device.vsd, "pass device Vsd")
     logs = []
     for index in (low, high):
         currents = device.current[index]
@@ -137,7 +124,7 @@ def pass_current(vsg, vsd, device):
 
 def pass_vsg(current, vsd, device):
     """Vsg that carries this drain current, by bisection on the rising I(Vsg)."""
-    low, high, _ = _between(vsd, device.vsd, "pass device Vsd")
+    low, high, _ = bracket(vsd, device.vsd, "pass device Vsd")
     bottom = max(device.vsg[low][0], device.vsg[high][0])
     top = min(device.vsg[low][-1], device.vsg[high][-1])
     if not pass_current(bottom, vsd, device) <= current <= pass_current(top, vsd, device):

@@ -62,13 +62,20 @@ def check_not_rising(values, what):
     return values
 
 
-def interpolate(x, xs, ys, what):
-    """Linear interpolation inside a rising table; outside it is an error."""
+def bracket(x, xs, what):
+    """Index pair around x in a rising list, and the share of the way to the upper one."""
     check_increasing(xs, what)
     if not xs[0] <= x <= xs[-1]:
         raise TableError(f"{what}: {x:.6g} lies outside the table ({xs[0]:.6g} to {xs[-1]:.6g})")
-    for index in range(1, len(xs)):
-        if x <= xs[index]:
-            share = (x - xs[index - 1]) / (xs[index] - xs[index - 1])
-            return ys[index - 1] + share * (ys[index] - ys[index - 1])
-    return ys[-1]
+    if x in xs:
+        return xs.index(x), xs.index(x), 0.0
+    for upper in range(1, len(xs)):
+        if x <= xs[upper]:
+            return upper - 1, upper, (x - xs[upper - 1]) / (xs[upper] - xs[upper - 1])
+    raise TableError(f"{what}: no interval holds {x!r}")
+
+
+def interpolate(x, xs, ys, what):
+    """Linear interpolation inside a rising table; outside it is an error."""
+    low, high, share = bracket(x, xs, what)
+    return ys[low] + share * (ys[high] - ys[low])
