@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 SIGNOFF_CONFIGS := $(filter-out %.limits.toml signoff/corners.toml,$(CONFIGS))
 
-.PHONY: all setup cells layout rules pictures test signoff pending soa review crossings mismatch mismatch_trimmed mismatch_model mismatch_report plots clean
+.PHONY: all setup cells layout rules pictures test signoff pending soa review crossings mismatch mismatch_trimmed mismatch_model mismatch_report trimmed_dense plots clean
 
 # drawn blocks, one Magic script each
 LAYOUT_CELLS := $(basename $(notdir $(wildcard layout/*.tcl)))
@@ -108,6 +108,15 @@ mismatch_trimmed mismatch_model: mismatch_%: layout
 	signoff sim $(MISMATCH_CONFIG_$*) $* --corner typical --samples $(MISMATCH_SAMPLES) -j $(MISMATCH_JOBS) \
 	  --out build/mismatch/$* > build/mismatch/$*.log 2>&1; echo $$? > build/mismatch/$*.rc
 	@tail -n 3 build/mismatch/$*.log
+
+# the trimmed rows over the dense VIN and load sweep, with the gap to the sign-off sweep's points
+# About 10,000 CPU seconds: 66 runs of 160 s each.
+DENSE_JOBS ?= 8
+trimmed_dense: layout
+	@mkdir -p build; rm -rf build/trimmed_dense
+	TRIMMED_SWEEP=dense signoff sim signoff/sieldo.toml trimmed --samples 30 -j $(DENSE_JOBS) \
+	  --out build/trimmed_dense > build/trimmed_dense.log 2>&1 || { tail -n 5 build/trimmed_dense.log; exit 1; }
+	$(PYTHON) benches/sweep_density.py build/trimmed_dense/spec/trimmed | tee build/trimmed_dense.txt
 
 # the datasheet's typical curves from their own runs at typical, written to doc/plot_*.png
 plots: layout

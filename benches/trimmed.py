@@ -25,6 +25,15 @@ SWEEP_LOAD = [round(0.5e-3 * step, 7) for step in range(21)]
 FIXED_VIN = (1.6, 2.5, 3.6)
 FIXED_LOAD = (0.0, 1e-3, 10e-3)
 
+# The sign-off sweep holds the corners and the middle of the VIN and load ranges. The dense sweep
+# (TRIMMED_SWEEP=dense, make trimmed_dense) walks every 0.1 V and 0.5 mA and shows where the worst
+# point lies; the design notes give how far the two worst points lie apart.
+SIGNOFF_POINTS = [
+    (2.5, 0.0), (1.6, 0.0), (1.6, 1e-3), (1.6, 10e-3), (2.5, 10e-3),
+    (3.6, 10e-3), (3.6, 1e-3), (3.6, 0.0), (2.5, 1e-3),
+]
+SWEEPS = ("signoff", "dense")
+
 # Hold every sweep point as a plateau of one transient instead of a DC sweep. The whole circuit's
 # operating point needs minutes of source stepping, and DC continuation stopped 40 uV short of it.
 # VIN follows this schedule at every corner, so the corner's vdd is not used.
@@ -50,8 +59,12 @@ class BenchError(Exception):
     pass
 
 
-def sweep_schedule():
+def sweep_schedule(kind="signoff"):
     """Sweep points as (VIN, load) in the order they are driven."""
+    if kind == "signoff":
+        return list(SIGNOFF_POINTS)
+    if kind != "dense":
+        raise BenchError(f"unknown sweep {kind!r}, expected one of {', '.join(SWEEPS)}")
     vin_up = list(SWEEP_VIN)
     vin_down = list(reversed(SWEEP_VIN))
     load_up = list(SWEEP_LOAD)
@@ -247,6 +260,13 @@ def worst_point(points, target=TARGET_VOLTS):
     return worst
 
 
+def sweep_kind():
+    kind = os.environ.get("TRIMMED_SWEEP", "").strip() or "signoff"
+    if kind not in SWEEPS:
+        raise BenchError(f"TRIMMED_SWEEP is {kind!r}, expected one of {', '.join(SWEEPS)}")
+    return kind
+
+
 def environment():
     values = {}
     for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP", "SIGNOFF_VCORE"):
@@ -297,7 +317,9 @@ def main():
 
     # include the top cell unless the netlist already has it
     include_top = not re.search(r"^\s*\.subckt\s+sieldo\s", cells.read_text(), re.MULTILINE | re.IGNORECASE)
-    schedule = sweep_schedule()
+    kind = sweep_kind()
+    schedule = sweep_schedule(kind)
+    print(f"{kind} sweep of {len(schedule)} plateaus", flush=True)
     circuit = netlist(header, cells, top, schedule, include_top, vcore)
 
     # run 1: code 16 at 25 C, 2.5 V, 1 mA

@@ -163,9 +163,9 @@ def test_repeat_beyond_a_microvolt_fails_in_both_directions(first, again):
 
 # sweep schedule and deck
 
-def test_schedule_covers_the_range():
-    print("checking the sweep schedule")
-    schedule = trimmed.sweep_schedule()
+def test_dense_schedule_covers_the_range():
+    print("checking the dense sweep schedule")
+    schedule = trimmed.sweep_schedule("dense")
     for load in (0.0, 1e-3, 10e-3):
         assert {vin for vin, point_load in schedule if point_load == load} >= set(trimmed.SWEEP_VIN)
     for vin in (1.6, 2.5, 3.6):
@@ -175,6 +175,24 @@ def test_schedule_covers_the_range():
     assert min(load for _, load in schedule) == 0.0
     assert max(load for _, load in schedule) == 10e-3
     assert all(first != second for first, second in zip(schedule, schedule[1:]))
+
+
+def test_signoff_schedule_holds_the_range_ends_inside_the_dense_grid():
+    print("checking the sign-off sweep schedule")
+    schedule = trimmed.sweep_schedule()
+    assert {(vin, load) for vin in (1.6, 2.5, 3.6) for load in (0.0, 1e-3, 10e-3)} == set(schedule)
+    assert set(schedule) <= set(trimmed.sweep_schedule("dense"))
+    assert schedule[-1] == (trimmed.TRIM_VIN, trimmed.TRIM_LOAD)
+    assert all(first != second for first, second in zip(schedule, schedule[1:]))
+
+
+def test_unknown_sweep_fails(monkeypatch):
+    print("checking an unknown sweep name")
+    with pytest.raises(BenchError, match="unknown sweep"):
+        trimmed.sweep_schedule("sparse")
+    monkeypatch.setenv("TRIMMED_SWEEP", "sparse")
+    with pytest.raises(BenchError, match="TRIMMED_SWEEP"):
+        trimmed.sweep_kind()
 
 
 def test_waveforms_known_plateau():
