@@ -1,0 +1,38 @@
+sieldo brown-out
+.include cells/sieldo.spice
+
+* ramp a cell of 5 ohm from 2.0 V down through the supply monitor's threshold and back
+* The cell rises from 0 V first, so the regulating state comes from the transient and not from an
+* operating point at 2 V. benches/brownout.py takes the regulated level from the first 40 us of
+* the record, so the record starts at 200 us and the cell leaves 2.0 V at 250 us.
+vcell cell 0 pwl(0 0 20u 2.0 250u 2.0 2.25m 1.2 2.45m 1.2 4.45m 2.0 4.6m 2.0)
+rcell cell vin 5
+vref ref_src 0 0.8
+rref ref_src ref 1k
+iib vin ibias 2u
+rib vin ibias 100meg
+
+* mid code from the core supply
+vcore core 0 {vcore}
+rt4 core trim4 1k
+rt3 trim3 0 1k
+rt2 trim2 0 1k
+rt1 trim1 0 1k
+rt0 trim0 0 1k
+
+xdut vin 0 vout ref ibias trim0 trim1 trim2 trim3 trim4 sieldo
+
+* 10 mA core load at 1.2 V
+rload vout 0 120
+
+.control
+set wr_singlescale
+set wr_vecnames
+save v(vin) v(vout)
+
+* step up to 1 us
+* Every figure agrees with a 100 ns limit within 0.1% at typical and fast_hot.
+tran 100n 4.6m 200u 1u
+wrdata brownout.dat v(vin) v(vout)
+.endc
+.end
