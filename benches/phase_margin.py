@@ -3,11 +3,13 @@
 
 import math
 import os
+import re
 import sys
 
 import numpy as np
 
-LOADS = ("no_load", "full_load")
+CASES_FILE = "tian_cases.txt"
+CASE_NAME = re.compile(r"[a-z][a-z0-9_]*")
 VOLTAGE_COLUMNS = ("v(gate_amp)", "v(gate)")
 CURRENT_COLUMNS = ("i(vprobe)",)
 MIN_POINTS_PER_DECADE = 20
@@ -61,6 +63,24 @@ def read_sweep(path, columns):
 
     vectors = [data[:, 1 + 2 * k] + 1j * data[:, 2 + 2 * k] for k in range(len(columns))]
     return frequency, vectors
+
+
+def read_cases(directory):
+    """Read the case names that the deck listed, in its order."""
+    path = os.path.join(directory, CASES_FILE)
+    if not os.path.isfile(path):
+        raise MeasurementError(f"{path} is missing")
+    with open(path) as handle:
+        cases = handle.read().split()
+    if not cases:
+        raise MeasurementError(f"{path} lists no case")
+    for case in cases:
+        if not CASE_NAME.fullmatch(case):
+            raise MeasurementError(f"{path}: {case!r} is not a case name")
+    repeated = sorted({case for case in cases if cases.count(case) > 1})
+    if repeated:
+        raise MeasurementError(f"{path}: {' '.join(repeated)} listed twice")
+    return cases
 
 
 def read_operating_point(path, name):
@@ -154,28 +174,28 @@ def phase_margin(frequency, ratio, label="loop"):
     return margin, ugf, notes
 
 
-def measure(directory, load):
-    voltage_path = os.path.join(directory, f"tian_{load}_voltage.dat")
-    current_path = os.path.join(directory, f"tian_{load}_current.dat")
-    operating_path = os.path.join(directory, f"tian_{load}_op.txt")
-    print(f"phase_margin: reading the {load} runs in {directory}", flush=True)
+def measure(directory, case):
+    voltage_path = os.path.join(directory, f"tian_{case}_voltage.dat")
+    current_path = os.path.join(directory, f"tian_{case}_current.dat")
+    operating_path = os.path.join(directory, f"tian_{case}_op.txt")
+    print(f"phase_margin: reading the {case} runs in {directory}", flush=True)
 
     # check that the operating point is the regulating one
-    output = read_operating_point(operating_path, f"vout_{load}")
+    output = read_operating_point(operating_path, f"vout_{case}")
     if abs(output - NOMINAL_OUTPUT_V) > OUTPUT_WINDOW * NOMINAL_OUTPUT_V:
-        raise MeasurementError(f"{load}: VOUT is {output:.4g} V at the operating point, the loop is not regulating")
+        raise MeasurementError(f"{case}: VOUT is {output:.4g} V at the operating point, the loop is not regulating")
 
     frequency, (v_amp, v_pass) = read_sweep(voltage_path, VOLTAGE_COLUMNS)
     current_frequency, (i_probe,) = read_sweep(current_path, CURRENT_COLUMNS)
 
     # check that both runs share the grid and the voltage run holds 1 V across the probe
     if len(frequency) != len(current_frequency) or not np.allclose(frequency, current_frequency, rtol=1e-9, atol=0):
-        raise MeasurementError(f"{load}: voltage and current runs differ in frequency")
+        raise MeasurementError(f"{case}: voltage and current runs differ in frequency")
     error = float(np.max(np.abs(v_amp - v_pass - 1.0)))
     if error > INJECTION_TOLERANCE:
-        raise MeasurementError(f"{load}: v(gate_amp) - v(gate) misses the 1 V injection by {error:.3g} V")
+        raise MeasurementError(f"{case}: v(gate_amp) - v(gate) misses the 1 V injection by {error:.3g} V")
 
-    return phase_margin(frequency, return_ratio(v_amp, v_pass, i_probe), label=load)
+    return phase_margin(frequency, return_ratio(v_amp, v_pass, i_probe), label=case)
 
 
 def main(argv):
@@ -187,20 +207,20 @@ def main(argv):
         print("phase_margin: error: give the run folder or set SIGNOFF_DIR", file=sys.stderr)
         return 2
 
-    # measure every load before printing, so a bad file prints no figure
+    # measure every case before printing, so a bad file prints no figure
     results = {}
     try:
-        for load in LOADS:
-            results[load] = measure(directory, load)
+        for case in read_cases(directory):
+            results[case] = measure(directory, case)
     except MeasurementError as error:
         print(f"phase_margin: error: {error}", file=sys.stderr)
         return 1
 
-    for load, (margin, ugf, notes) in results.items():
+    for case, (margin, ugf, notes) in results.items():
         for note in notes:
             print(f"phase_margin: {note}")
-        print(f"pm_{load}_deg = {margin:.2f}")
-        print(f"ugf_{load}_hz = {ugf:.4g}")
+        print(f"pm_{case}_deg = {margin:.2f}")
+        print(f"ugf_{case}_hz = {ugf:.4g}")
     return 0
 
 

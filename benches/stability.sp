@@ -30,7 +30,7 @@ cw_fb fb 0 20f
 vprobe gate_amp gate dc 0 ac 0
 iprobe 0 gate dc 0 ac 0
 
-* load current, nothing at 0 mA
+* load current, nothing at 0 mA, set for each case below
 iload vout 0 dc 0
 
 * Start the operating point near regulation. Without these hints gmin stepping through the 600 divider units runs for many minutes.
@@ -41,37 +41,35 @@ set wr_singlescale
 set wr_vecnames
 save vout gate_amp gate vprobe#branch
 
-* measure at no load
-op
-let vout_no_load = v(vout)
-echo "vout_no_load = $&vout_no_load"
-print vout_no_load > tian_no_load_op.txt
+* list the load cases for the measurement script
+set cases = ( no_load light_load mid_load full_load )
+compose load_currents values 0 100u 1m 10m
+echo $cases > tian_cases.txt
 
-alter @vprobe[acmag] = 1
-alter @iprobe[acmag] = 0
-ac dec 50 1 1g
-wrdata tian_no_load_voltage.dat v(gate_amp) v(gate)
+* Keep the counter in the constants plot by creating it before the first analysis, because a vector made later is lost with its plot.
+let case_index = 0
 
-alter @vprobe[acmag] = 0
-alter @iprobe[acmag] = 1
-ac dec 50 1 1g
-wrdata tian_no_load_current.dat i(vprobe)
+foreach case $cases
+  * set the load and check the operating point
+  alter @iload[dc] = load_currents[case_index]
+  op
+  let vout_{$case} = v(vout)
+  echo "vout_{$case} = $&vout"
+  print vout_{$case} > tian_{$case}_op.txt
 
-* measure at 10 mA
-alter @iload[dc] = 10m
-op
-let vout_full_load = v(vout)
-echo "vout_full_load = $&vout_full_load"
-print vout_full_load > tian_full_load_op.txt
+  * inject voltage in series
+  alter @vprobe[acmag] = 1
+  alter @iprobe[acmag] = 0
+  ac dec 50 1 1g
+  wrdata tian_{$case}_voltage.dat v(gate_amp) v(gate)
 
-alter @vprobe[acmag] = 1
-alter @iprobe[acmag] = 0
-ac dec 50 1 1g
-wrdata tian_full_load_voltage.dat v(gate_amp) v(gate)
+  * inject current into the pass side
+  alter @vprobe[acmag] = 0
+  alter @iprobe[acmag] = 1
+  ac dec 50 1 1g
+  wrdata tian_{$case}_current.dat i(vprobe)
 
-alter @vprobe[acmag] = 0
-alter @iprobe[acmag] = 1
-ac dec 50 1 1g
-wrdata tian_full_load_current.dat i(vprobe)
+  let case_index = case_index + 1
+end
 .endc
 .end

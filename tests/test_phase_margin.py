@@ -83,6 +83,10 @@ def write_run(directory, load, ratio, frequency=FREQUENCY, swap=False, output=1.
     write_sweep(directory / f"tian_{load}_current.dat", frequency, [("i(vprobe)", i_probe)])
 
 
+def write_cases(directory, *cases):
+    (directory / "tian_cases.txt").write_text(" ".join(cases) + "\n")
+
+
 def forty_five_degree_loop():
     """One pole at 100 Hz and a second pole placed exactly at the 1 MHz crossing."""
     crossing = 1e6
@@ -193,20 +197,53 @@ def test_magnitude_back_above_unity_at_sweep_end_is_an_error():
 
 @pytest.fixture
 def run_folder(tmp_path):
+    # A = 1000 and a pole at 1 kHz, second pole at 1, 2 and 4 MHz: with x = f / 1 MHz,
+    # x^2 (1 + x^2 / p^2) = 1 gives x = 0.786, 0.910 and 0.972, so the margins are
+    # 90 - atan(0.786) = 51.9, 90 - atan(0.455) = 65.6 and 90 - atan(0.243) = 76.4 deg
     ratio, _ = forty_five_degree_loop()
+    write_cases(tmp_path, "no_load", "light_load", "mid_load", "full_load")
     write_run(tmp_path, "no_load", ratio)
+    write_run(tmp_path, "light_load", poles(FREQUENCY, 1000, 1e3, 1e6))
+    write_run(tmp_path, "mid_load", poles(FREQUENCY, 1000, 1e3, 4e6))
     write_run(tmp_path, "full_load", poles(FREQUENCY, 1000, 1e3, 2e6))
     return tmp_path
 
 
-def test_script_prints_both_loads(run_folder):
+def figures_of(result):
+    return dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+
+
+def test_script_prints_every_listed_case(run_folder):
     result = run_script(run_folder)
     assert result.returncode == 0, result.stderr
-    figures = dict(line.split(" = ") for line in result.stdout.splitlines() if " = " in line)
+    figures = figures_of(result)
     assert float(figures["pm_no_load_deg"]) == pytest.approx(45.0, abs=1.0)
+    assert float(figures["pm_light_load_deg"]) == pytest.approx(51.9, abs=0.3)
+    assert float(figures["pm_mid_load_deg"]) == pytest.approx(76.4, abs=0.3)
     assert float(figures["pm_full_load_deg"]) == pytest.approx(65.6, abs=0.3)
     assert float(figures["ugf_no_load_hz"]) == pytest.approx(1e6, rel=0.01)
+    assert float(figures["ugf_light_load_hz"]) == pytest.approx(0.786e6, rel=0.01)
+    assert float(figures["ugf_mid_load_hz"]) == pytest.approx(0.972e6, rel=0.01)
     assert float(figures["ugf_full_load_hz"]) == pytest.approx(0.910e6, rel=0.01)
+
+
+def test_script_follows_the_listed_order(run_folder):
+    write_cases(run_folder, "full_load", "no_load")
+    result = run_script(run_folder)
+    assert result.returncode == 0, result.stderr
+    names = [line.split(" = ")[0] for line in result.stdout.splitlines() if line.startswith("pm_")]
+    assert names == ["pm_full_load_deg", "pm_no_load_deg"]
+
+
+def test_script_reads_any_case_name(tmp_path):
+    write_cases(tmp_path, "cload_0p3n_no_load", "cload_3n_full_load")
+    write_run(tmp_path, "cload_0p3n_no_load", poles(FREQUENCY, 1000, 1e3, 1e6))
+    write_run(tmp_path, "cload_3n_full_load", poles(FREQUENCY, 1000, 1e3, 4e6))
+    result = run_script(tmp_path)
+    assert result.returncode == 0, result.stderr
+    figures = figures_of(result)
+    assert float(figures["pm_cload_0p3n_no_load_deg"]) == pytest.approx(51.9, abs=0.3)
+    assert float(figures["pm_cload_3n_full_load_deg"]) == pytest.approx(76.4, abs=0.3)
 
 
 def test_script_reads_signoff_dir(run_folder):
@@ -223,12 +260,36 @@ def test_script_without_folder_fails():
     assert "SIGNOFF_DIR" in result.stderr
 
 
-@pytest.mark.parametrize("name", ["tian_no_load_op.txt", "tian_no_load_voltage.dat", "tian_full_load_current.dat"])
+@pytest.mark.parametrize("name", ["tian_cases.txt", "tian_no_load_op.txt", "tian_no_load_voltage.dat",
+                                  "tian_mid_load_op.txt", "tian_light_load_current.dat", "tian_full_load_current.dat"])
 def test_missing_file_fails(run_folder, name):
     (run_folder / name).unlink()
     result = run_script(run_folder)
     assert result.returncode != 0
     assert f"{name} is missing" in result.stderr
+    assert "pm_" not in result.stdout
+
+
+@pytest.mark.parametrize("text, message", [
+    ("", "lists no case"),
+    ("no_load light_load no_load\n", "no_load listed twice"),
+    ("no_load Light_load\n", "'Light_load' is not a case name"),
+    ("no_load light-load\n", "'light-load' is not a case name"),
+    ("no_load cload_0.3n_no_load\n", "is not a case name"),
+])
+def test_garbled_case_list_fails(run_folder, text, message):
+    (run_folder / "tian_cases.txt").write_text(text)
+    result = run_script(run_folder)
+    assert result.returncode != 0
+    assert message in result.stderr
+    assert "pm_" not in result.stdout
+
+
+def test_listed_case_without_runs_fails(run_folder):
+    write_cases(run_folder, "no_load", "light_load", "mid_load", "full_load", "half_load")
+    result = run_script(run_folder)
+    assert result.returncode != 0
+    assert "tian_half_load_op.txt is missing" in result.stderr
     assert "pm_" not in result.stdout
 
 
@@ -251,6 +312,7 @@ def test_garbled_file_fails(run_folder, case, message):
 @pytest.mark.parametrize("output", [0.0, 1.0, 1.4, 3.6])
 def test_operating_point_off_regulation_fails(tmp_path, output):
     ratio, _ = forty_five_degree_loop()
+    write_cases(tmp_path, "no_load", "full_load")
     write_run(tmp_path, "no_load", ratio)
     write_run(tmp_path, "full_load", ratio, output=output)
     result = run_script(tmp_path)
@@ -269,6 +331,7 @@ def test_garbled_operating_point_fails(run_folder, text):
 
 def test_swapped_probe_sides_fail(tmp_path):
     ratio, _ = forty_five_degree_loop()
+    write_cases(tmp_path, "no_load", "full_load")
     write_run(tmp_path, "no_load", ratio, swap=True)
     write_run(tmp_path, "full_load", ratio)
     result = run_script(tmp_path)
