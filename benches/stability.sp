@@ -42,6 +42,7 @@ set wr_vecnames
 save vout gate_amp gate vprobe#branch
 
 * list the load cases for the measurement script
+* Keep two values or more in each compose, because one value makes a scalar that ngspice refuses to index.
 set cases = ( no_load light_load mid_load full_load )
 compose load_currents values 0 100u 1m 10m
 echo $cases > tian_cases.txt

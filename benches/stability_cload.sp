@@ -46,6 +46,7 @@ set wr_vecnames
 save vout gate_amp gate vprobe#branch
 
 * list the cases for the measurement script
+* Keep two values or more in each compose, because one value makes a scalar that ngspice refuses to index.
 * Quote the capacitor names, because ngspice reads an unquoted 0p3n as a number.
 set loads = ( no_load full_load )
 compose load_currents values 0 10m
