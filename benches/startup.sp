@@ -5,10 +5,14 @@ sieldo start-up
 .param ramp = 10u
 vin vin_src 0 pwl(0 0 {ramp} {vdd})
 rin vin_src vin 0.5
-vref ref_src 0 0.8
+
+* Model the chip's reference on the same cell. REF follows VIN up to 0.8 V, and IBIAS reaches
+* the pin only through an hv PMOS mirror from VIN, so it needs VIN headroom.
+bref ref_src 0 v = min(0.8, max(v(vin) - 0.3, 0))
 rref ref_src ref 1k
-iib vin ibias 2u
-rib vin ibias 100meg
+iset bias_set 0 2u
+xmset bias_set bias_set vin vin sg13_hv_pmos w=10u l=4u
+xmib ibias bias_set vin vin sg13_hv_pmos w=10u l=4u
 
 * TRIM4 follows the core supply, which rises with VIN
 vcore core 0 pwl(0 0 {ramp} {vcore})
@@ -45,5 +49,10 @@ tran 200n 1.2m 0 1u
 wrdata startup_1ms.dat v(vin) v(vout)
 meas tran vpeak_slow max v(vout) from=0 to=1.2m
 echo "vout_peak_1ms = $&vpeak_slow"
+
+* highest VOUT while VIN is under 1.4 V
+meas tran t_vin_1v4 when v(vin)=1.4
+meas tran vbump max v(vout) from=0 to=$&t_vin_1v4
+echo "vout_before_release_1ms = $&vbump"
 .endc
 .end
