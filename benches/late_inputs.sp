@@ -1,15 +1,23 @@
 sieldo start-up with IBIAS or REF late
 .include cells/sieldo.spice
 
-* VIN up in 10 us, then IBIAS at 50 us in the first run and REF at 50 us in the second
-.param ibias_at = 50u
-.param ref_at = 0
+* VIN up in 10 us, and a late input switched on from 50 to 55 us
+.param ref_start = 1 ibias_start = 0 ibias_other = 0
 vin vin_src 0 pwl(0 0 10u {vdd})
 rin vin_src vin 0.5
-vref ref_src 0 pwl(0 0 {ref_at + 1n} 0 {ref_at + 5u} 0.8)
+
+* Model the chip's reference on the same cell. REF follows VIN up to 0.8 V, and IBIAS reaches
+* the pin only through an hv PMOS mirror from VIN, so it needs VIN headroom.
+vref_on ref_on 0 pwl(0 {ref_start} 50u {ref_start} 55u 1)
+bref ref_src 0 v = min(0.8, max(v(vin) - 0.3, 0)) * v(ref_on)
 rref ref_src ref 1k
-iib vin ibias pwl(0 0 {ibias_at + 1n} 0 {ibias_at + 5u} 2u)
-rib vin ibias 100meg
+iset bias_set 0 pwl(0 {2u * ibias_start} 50u {2u * ibias_start} 55u {2u * (1 - ibias_other)})
+xmset bias_set bias_set vin vin sg13_hv_pmos w=10u l=4u
+xmib ibias bias_set vin vin sg13_hv_pmos w=10u l=4u
+
+* Feed IBIAS from another domain in the last run only. It is present before VIN, which no
+* mirror from VIN can do.
+iother 0 ibias {2u * ibias_other}
 
 * mid code from the core supply
 vcore core 0 pwl(0 0 10u {vcore})
@@ -24,19 +32,32 @@ rload vout 0 1.2k
 
 .control
 save v(vout)
+
+* IBIAS at 50 us
 tran 50n 200u
 meas tran vpeak_ibias max v(vout) from=0 to=200u
 meas tran vend_ibias find v(vout) at=200u
 echo "vout_peak_ibias_late = $&vpeak_ibias"
 echo "vout_end_ibias_late = $&vend_ibias"
 
-alterparam ibias_at = 0
-alterparam ref_at = 50u
+* REF at 50 us
+alterparam ibias_start = 1
+alterparam ref_start = 0
 reset
 tran 50n 200u
 meas tran vpeak_ref max v(vout) from=0 to=200u
 meas tran vend_ref find v(vout) at=200u
 echo "vout_peak_ref_late = $&vpeak_ref"
 echo "vout_end_ref_late = $&vend_ref"
+
+* REF at 50 us, IBIAS from another domain from the start
+alterparam ibias_start = 0
+alterparam ibias_other = 1
+reset
+tran 50n 200u
+meas tran vpeak_other max v(vout) from=0 to=200u
+meas tran vend_other find v(vout) at=200u
+echo "vout_peak_ibias_before_vin = $&vpeak_other"
+echo "vout_end_ibias_before_vin = $&vend_other"
 .endc
 .end
