@@ -29,6 +29,15 @@ iload vout 0 10m
 set wr_singlescale
 set wr_vecnames
 op
+let vout_dc = v(vout)
+echo "vout_dc = $&vout_dc"
+
+* Print a failing noise figure as well when VOUT is more than 2% off, because an operating
+* point out of regulation can read as a quiet output.
+if abs(vout_dc - 1.2) > 0.024
+  echo "vout_noise_uvrms = 1e6"
+end
+
 noise v(vout) vref dec 20 10 100k 1
 setplot noise1
 wrdata noise_spectrum.dat onoise_spectrum

@@ -32,6 +32,13 @@ save v(vout) v(vin)
 op
 let vout_dc = v(vout)
 echo "vout_dc = $&vout_dc"
+
+* Print a failing rejection as well when VOUT is more than 2% off, because an operating point
+* out of regulation can read as an excellent rejection.
+if abs(vout_dc - 1.2) > 0.024
+  echo "psr_10k_db = 0"
+end
+
 ac dec 20 100 10meg
 wrdata psr_vout.dat v(vout)
 let psr_db = -vdb(vout)
