@@ -24,7 +24,7 @@ cells:
 layout: $(LAYOUT_CELLS:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/%.tcl layout/finish_gds.py
-	@mkdir -p build/gds/work/$*
+	@rm -rf build/gds/work/$*; mkdir -p build/gds/work/$*
 	@echo "== magic $<"
 	@cd build/gds/work/$* && PDK=ihp-sg13g2 magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< \
 	  </dev/null >magic.log 2>&1 || { tail -n 30 magic.log; exit 1; }

@@ -16,7 +16,7 @@ rfb fb_src fb 44k
 vout vout_src 0 1.2 ac 0
 rout vout_src vout 0.5
 vsense vout ccb 0
-xcc comp ccb cap_cmim w=65.8u l=65.8u
+xcc comp ccb cap_cmim w=62.2u l=62.2u
 
 * Hold the pass gate at a regulation level, so its source current is the amplifier's output current.
 vgate gate 0 {vdd - 0.9}

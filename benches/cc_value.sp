@@ -8,7 +8,7 @@ xdut comp vout comp_cap
 * reference device of the design size, driven the same way
 vref_out ref_bottom 0 dc 1.2 ac 1
 vref_sense ref_top 0 dc 0.6
-xref ref_top ref_bottom cap_cmim w=65.8u l=65.8u
+xref ref_top ref_bottom cap_cmim w=62.2u l=62.2u
 
 .control
 ac lin 1 100k 100k

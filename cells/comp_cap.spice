@@ -1,6 +1,6 @@
 * comp_cap
 .subckt comp_cap comp vout
-* 6.5 pF at 1.5 fF/um2 sets the local loop's crossover near 25 MHz at 10 mA with 45 deg left in the main loop at no load
+* 5.8 pF at 1.5 fF/um2 keeps 50 deg at 10 mA with the class-AB sense on the clamp, and 57 deg at no load
 * top plate on comp, bottom plate and its substrate load on VOUT
-xc1 comp vout cap_cmim w=65.8u l=65.8u
+xc1 comp vout cap_cmim w=62.2u l=62.2u
 .ends comp_cap

@@ -61,18 +61,33 @@ xrl2 sbl vss vss rppd w=0.5u l=92u
 xrl3 sbl vss vss rppd w=0.5u l=92u
 
 * overshoot clamp: a 1:3 pair on fb and REF whose small side is mirrored 25 times from VOUT to VSS
-* At balance the small side carries a quarter of the 4 uA tail whatever the temperature, and 40 mV
-* more on fb doubles the clamp current.
+* At balance the small side carries a quarter of the 4 uA tail whatever the temperature. The pair
+* runs at W/L of 4 in weak inversion, so its current turns sharply for the class-AB sense below.
 xqt qt ibias sq vss sg13_hv_nmos w=8u l=1u ng=2 as=2.44p ad=2.44p ps=17.8u pd=17.8u
 xrq0 sq vss vss rppd w=0.5u l=92u
-xq1 qd fb qt vss sg13_lv_nmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xq2 vout ref qt vss sg13_lv_nmos w=6u l=2u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+xq1 qd fb qt vss sg13_lv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xq2 vout ref qt vss sg13_lv_nmos w=12u l=1u ng=2 as=4.08p ad=2.28p ps=25.4u pd=12.8u
 xqp1 qd qd vout vout sg13_lv_pmos w=1u l=0.5u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xqp2 vss qd vout vout sg13_lv_pmos w=25u l=0.5u ng=5 as=7.6p ad=7.6p ps=55u pd=55u
 
+* class-AB pull-up: 4/3 of the clamp's small side against 2 uA from IBIAS, the excess times 20 into the
+* pass gate. At balance the copy carries 1.33 uA, so ab rests near the sink's source and the pull-up
+* is off. It trips where the small side passes 1.5 uA, and xapb keeps pu at VIN until xao passes 0.25 uA.
+xqp3 ab qd vout vout sg13_lv_pmos w=1.33u l=0.5u ng=1 as=0.45p ad=0.45p ps=3.34u pd=3.34u
+xar ab ibias sar vss sg13_hv_nmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xrar0 sar sarm vss rppd w=0.5u l=92u
+xrar1 sarm vss vss rppd w=0.5u l=92u
+xad ab ab vss vss sg13_hv_nmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xao pu ab vss vss sg13_hv_nmos w=16u l=1u ng=4 as=4.88p ad=4.88p ps=35.5u pd=35.5u
+xapd pu pu vin vin sg13_hv_pmos w=4u l=0.5u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xapu gate pu vin vin sg13_hv_pmos w=10u l=0.5u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
+* a gain of 40 cut the release overshoot no further and doubled the dip after it
+xapb pu pb vin vin sg13_hv_pmos w=2u l=2u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
 * supply monitor: VIN x 11/20 against REF, so en rises near VIN 1.45 V
 * Below that the amplifier has no headroom and its output side would pull the pass gate low.
-xrd1 vin vdiv vss rhigh w=0.5u l=54u b=8
+xrd0 vin vtop vss rhigh w=0.5u l=54u b=1
+xrd1 vtop vdiv vss rhigh w=0.5u l=54u b=6
 xrd2 vdiv vss vss rhigh w=0.5u l=54u b=10
 xct ct ibias sc vss sg13_hv_nmos w=8u l=1u ng=2 as=2.44p ad=2.44p ps=17.8u pd=17.8u
 xrc0 sc vss vss rppd w=0.5u l=92u
@@ -81,9 +96,32 @@ xc2 en ref ct vss sg13_hv_nmos w=10u l=1u ng=1 as=3.4p ad=3.4p ps=20.68u pd=20.6
 xcp1 cd cd vin vin sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xcp2 en cd vin vin sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
+* hysteresis: enb is en inverted, so once released xhy shorts the top two segments and the divider
+* becomes 11/18; the monitor then holds down to VIN 1.31 V, 0.14 V under its release, which covers
+* a 10 mA load's drop in a cell of up to about 10 ohm
+xib enb en vin vin sg13_hv_pmos w=20u l=0.5u ng=2 as=6.8p ad=3.8p ps=41.4u pd=20.8u
+xhy vtop enb vin vin sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* enb rests on two PMOS diodes under VIN, so xhy never sees more than about 2 V
+xrb enb vss vss rhigh w=0.5u l=100u b=7
+xeb1 eb1 eb1 vin vin sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xeb2 enb enb eb1 vin sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+
+* en rests on enlo without IBIAS
+xre en enlo vss rhigh w=0.5u l=100u b=7
+* gate capacitance of 0.25 pF on en is a short deglitch: the monitor's 4 uA moves it by about 0.15 V in 10 ns
+xce vss en vss vss sg13_hv_nmos w=10u l=5u ng=2 as=3.4p ad=1.9p ps=21.4u pd=10.8u
+
 * pull-up holding the pass device off below the monitor's threshold and without IBIAS
-* 2.4 Mohm of rhigh (1.7 Mohm at bcs and 85 C) against 4 uA holds en within 0.2 V of VIN up to 3.6 V.
-* 4/1 wins against the 15 uA output side at VIN 1.3 V, slow_cold.
-xre en vss vss rhigh w=0.5u l=100u b=7
-xmu gate en vin vin sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* Its gate en2 is enb inverted, so the switch moves only after the hysteresis has: on release the
+* divider is already 11/18 when the load starts to draw, and at cut-off it is 11/20 before VOUT falls.
+xi2 en2 enb vin vin sg13_hv_pmos w=4u l=1u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xre2 en2 enlo vss rhigh w=0.5u l=100u b=7
+* 16/0.5 overrides the amplifier's pull-down at the monitor's cut-off, so VOUT falls at once.
+xmu gate en2 vin vin sg13_hv_pmos w=16u l=0.5u ng=4 as=5.44p ad=4.0p ps=35.4u pd=20.0u
+
+* low rail of en: two PMOS diodes under VIN, so without IBIAS the switch sees about 2 V, not all of VIN
+* Below VIN of about 2 V the diodes are off and enlo rests at VSS through its rhigh.
+xrel enlo vss vss rhigh w=0.5u l=100u b=7
+xel1 el1 el1 vin vin sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xel2 enlo enlo el1 vin sg13_hv_pmos w=2u l=1u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends error_amp

@@ -159,7 +159,7 @@ proc strap {x0 count i1 i2 y} {
 }
 
 # bias mirrors from IBIAS, 4/1 fingers
-foreach {name nf} {ms1 6 ms2 6 mt 4 mb0 1 qt 2 ct 2 mb1 1 mb2 8} {
+foreach {name nf} {ms1 6 ms2 6 mt 4 mb0 1 qt 2 ct 2 mb1 1 mb2 8 ar 1} {
     transistor ea_$name sg13_hv_nmos 4 1 $nf
 }
 
@@ -171,7 +171,7 @@ transistor ea_c2 sg13_hv_nmos 5 1 2
 transistor ea_c1 sg13_hv_nmos 5 1 2
 
 # overshoot clamp, fingers xq2 xq2 xq2 xq1
-transistor ea_q sg13_lv_nmos 2 2 4 {conn_gates 0}
+transistor ea_q sg13_lv_nmos 4 1 4 {conn_gates 0}
 
 # input pair, fingers xm1 xm2 xm2 xm1, and its dummies
 transistor ea_pair sg13_lv_nmos 5 2 4 {conn_gates 0 guard 0}
@@ -183,32 +183,49 @@ transistor ea_mp2 sg13_hv_pmos 8 2 2
 transistor ea_mp1 sg13_hv_pmos 8 2 2
 transistor ea_cp2 sg13_hv_pmos 4 1 1
 transistor ea_cp1 sg13_hv_pmos 4 1 1
-transistor ea_mu sg13_hv_pmos 4 1 1
+transistor ea_mu sg13_hv_pmos 4 0.5 4
 
 # clamp PMOS on VOUT
 transistor ea_qp1 sg13_lv_pmos 1 0.5 1
 transistor ea_qp2 sg13_lv_pmos 2.5 0.5 10
 
+# class-AB pull-up: sense copy on VOUT, comparison node, gain stages
+transistor ea_qp3 sg13_lv_pmos 1.33 0.5 1
+transistor ea_ad sg13_hv_nmos 2 1 1
+transistor ea_ao sg13_hv_nmos 4 1 4
+transistor ea_apd sg13_hv_pmos 4 0.5 1
+transistor ea_apu sg13_hv_pmos 5 0.5 2
+transistor ea_apb sg13_hv_pmos 2 2 1
+
+# monitor hysteresis and the switch's clamped rails, the diode pairs as two-finger stacks
+transistor ea_ce sg13_hv_nmos 5 5 2
+transistor ea_ib sg13_hv_pmos 5 0.5 4
+transistor ea_hy sg13_hv_pmos 4 1 1
+transistor ea_i2 sg13_hv_pmos 4 1 1
+transistor ea_eb sg13_hv_pmos 2 1 2 {conn_gates 0}
+transistor ea_el sg13_hv_pmos 2 1 2 {conn_gates 0}
+
 # resistors in units of the schematic's segment length
-resistor ea_deg rppd 92 18
+resistor ea_deg rppd 92 20
 resistor ea_rs rppd 73 2
 resistor ea_re rhigh 50 16
 resistor ea_rd rhigh 54 20
+resistor ea_rh rhigh 40 20
 
 load error_amp -force
 
 # floorplan
 set top_edge 101.0
-set right_edge 125.5
+set right_edge 176.5
 set bias_y 15.0
 set row2_y 28.6
 set pair_x 75.07
 set pair_y 55.0
 set pmos_y 89.7
 set vin_y 98.3
-set deg_x 12.0
+set deg_x 12.98
 set deg_y 50.0
-set rs_x 23.5
+set rs_x 24.0
 set rs_y 54.74
 set re_x 34.0
 set re_y 29.0
@@ -216,7 +233,8 @@ set rd_x 53.0
 set rd_y 31.0
 
 # metal2 channels: B under the bias row, A over it, C over the second row
-set b [dict create sbl 4.8 sq 5.5 st 6.2 sb0 6.9 ss1 7.6 ss2 8.3 sb1 9.0 sc 9.7 en 10.4 vdiv 11.1]
+set low [dict create enlo 2.3 enlo_mid 50.5]
+set b [dict create sbl 4.8 sq 5.5 st 6.2 sb0 6.9 ss1 7.6 ss2 8.3 sb1 9.0 sc 9.7 en 10.4 vdiv 11.1 sar 11.8]
 set a [dict create tail 19.0 vrep 19.7 vout 20.4 qt 21.1 pb 21.8 comp 22.5 ct 23.2]
 set c [dict create fb 34.5 ref 35.2 qd 35.9 vcas 36.6 cd 37.3 en 38.0 gate 38.7 vout 39.4]
 
@@ -231,22 +249,22 @@ foreach {name x y} [list ea_deg $deg_x $deg_y ea_rs $rs_x $rs_y ea_re $re_x $re_
 # wire the degeneration units in bias row order, with two series pairs
 set deg_bottom [head $deg_y 92 -1]
 set deg_top [head $deg_y 92 1]
-set groups {0 2 ss1 3 5 ss2 6 7 st 8 8 sb0 10 10 sq 11 11 sc 12 12 sb1 14 17 sbl}
+set groups {0 2 ss1 3 5 ss2 6 7 st 8 8 sb0 10 10 sq 11 11 sc 12 12 sb1 14 17 sbl 18 18 sar}
 foreach {first last net} $groups {
-    strap $deg_x 18 $first $last $deg_bottom
-    set x [unit_x $deg_x 18 [expr {($first + $last) / 2}]]
+    strap $deg_x 20 $first $last $deg_bottom
+    set x [unit_x $deg_x 20 [expr {($first + $last) / 2}]]
     via 1 $x $deg_bottom
     riser $x $deg_bottom [dict get $b $net]
 }
-foreach {first last} {0 7 8 9 10 11 12 13 14 17} {strap $deg_x 18 $first $last $deg_top}
+foreach {first last} {0 7 8 9 10 11 12 13 14 17 18 19} {strap $deg_x 20 $first $last $deg_top}
 
 # take the far ends to the ring
-foreach i {9 13} {
-    set x [unit_x $deg_x 18 $i]
+foreach i {9 13 19} {
+    set x [unit_x $deg_x 20 $i]
     rect m1 [expr {$x - 0.23}] 0.5 [expr {$x + 0.23}] $deg_bottom
 }
 foreach i {0 11 16} {
-    set x [unit_x $deg_x 18 $i]
+    set x [unit_x $deg_x 20 $i]
     rect m1 [expr {$x - 0.23}] $deg_top [expr {$x + 0.23}] [expr {$top_edge - 0.5}]
 }
 
@@ -264,8 +282,6 @@ set re_top [head $re_y 50 1]
 for {set i 0} {$i < 15} {incr i} {
     strap $re_x 16 $i [expr {$i + 1}] [expr {$i % 2 ? $re_bottom : $re_top}]
 }
-set x [unit_x $re_x 16 0]
-rect m1 [expr {$x - 0.23}] 0.5 [expr {$x + 0.23}] $re_bottom
 via 1 [unit_x $re_x 16 15] $re_bottom
 riser [unit_x $re_x 16 15] $re_bottom [dict get $b en]
 
@@ -282,7 +298,7 @@ rect m1 [expr {$x - 0.15}] $rd_top [expr {$x + 0.15}] [expr {$top_edge - 0.5}]
 
 # place the bias row, IBIAS diode near the middle
 set x 66.0
-foreach name {ms1 ms2 mt mb0 qt ct mb1 mb2} {
+foreach name {ms1 ms2 mt mb0 qt ct mb1 mb2 ar} {
     place ea_$name [expr {$x + [width_of ea_$name] / 2.0}] $bias_y
     set x [expr {$x + [width_of ea_$name]}]
 }
@@ -290,7 +306,7 @@ foreach name {ms1 ms2 mt mb0 qt ct mb1 mb2} {
 # put drains on a track above the centre and sources below
 set drain_y [expr {$bias_y + 1.0}]
 set source_y [expr {$bias_y - 1.0}]
-foreach name {ms1 ms2 mt mb0 qt ct mb1 mb2} {
+foreach name {ms1 ms2 mt mb0 qt ct mb1 mb2 ar} {
     lassign $::geometry(ea_$name) w l nf
     set drains {}
     set sources {}
@@ -303,15 +319,15 @@ foreach name {ms1 ms2 mt mb0 qt ct mb1 mb2} {
 
 # join every gate on one IBIAS line, with the diode's drain
 set ibias_y [gy ea_ms1 1]
-hline m2 [cx ea_ms1 0] [cx ea_mb2 8] $ibias_y 0.29
+hline m2 [cx ea_ms1 0] [cx ea_ar 1] $ibias_y 0.29
 riser [cx ea_mb0 0] $drain_y $ibias_y {-g}
 
 # take the sources down to the degeneration buses
-set sources [dict create ss1 ms1 ss2 ms2 st mt sb0 mb0 sq qt sc ct sb1 mb1 sbl mb2]
+set sources [dict create ss1 ms1 ss2 ms2 st mt sb0 mb0 sq qt sc ct sb1 mb1 sbl mb2 sar ar]
 foreach {first last net} $groups {
     set x [cx ea_[dict get $sources $net] 1]
     riser $x $source_y [dict get $b $net]
-    bus [dict get $b $net] [unit_x $deg_x 18 [expr {($first + $last) / 2}]] $x
+    bus [dict get $b $net] [unit_x $deg_x 20 [expr {($first + $last) / 2}]] $x
 }
 
 # take the drains up to channel A
@@ -324,11 +340,11 @@ riser [cx ea_ms2 0] $drain_y [dict get $a comp]
 
 # join the guard rings along the bottom
 set ring_bottom [ring_y ea_ms1 -1]
-rect m1 65.6 [expr {$ring_bottom - 0.08}] [ring_x ea_mb2] [expr {$ring_bottom + 0.08}]
+rect m1 65.6 [expr {$ring_bottom - 0.08}] [ring_x ea_ar] [expr {$ring_bottom + 0.08}]
 
 # place the second row
 set x 66.0
-foreach {name gap} {m3 0 m4 0 mc1 0 q 1.5 c2 1.5 c1 0} {
+foreach {name gap} {m3 0 m4 0 mc1 0 q 3.6 c2 1.5 c1 0} {
     set x [expr {$x + $gap}]
     place ea_$name [expr {$x + [width_of ea_$name] / 2.0}] $row2_y
     set x [expr {$x + [width_of ea_$name]}]
@@ -391,7 +407,7 @@ riser [cx ea_c1 0] $casc_d [dict get $c cd]
 riser [cx ea_c2 1] [gy ea_c2 1] [dict get $c ref] g
 
 # bring vdiv up the right edge onto the lower gate bar of xc1
-set edge_x [expr {$right_edge - 1.9}]
+set edge_x 121.26
 riser $edge_x [dict get $b vdiv] [gy ea_c1 -1] {-g}
 hline m2 [gx ea_c1 0] $edge_x [gy ea_c1 -1] 0.29
 
@@ -511,7 +527,7 @@ spine [cx ea_mp1 2] [expr {$pmos_y + 1.0}] [dict get $a pb]
 spine [cx ea_mp2 0] [expr {$pmos_y + 1.0}] [dict get $c vcas]
 
 # strap the sources of the monitor PMOS and the pull-up to their rings
-foreach name {cp2 cp1 mu} {
+foreach name {cp2 cp1} {
     track ea_$name [expr {$pmos_y + 1.0}] {0} [expr {[cx ea_$name 0] + 0.3}]
     rect m1 [expr {[cx ea_$name 1] - 0.13}] [expr {$pmos_y - 0.5}] [expr {[ring_x ea_$name] + 0.08}] [expr {$pmos_y + 0.5}]
 }
@@ -524,14 +540,13 @@ spine $cd_x [expr {$pmos_y + 1.0}] [dict get $c cd]
 
 # wire en from the xcp2 drain to the pull-up's gate and down to channel C
 set en_x [expr {[cx ea_cp2 0] + 0.3}]
-set en_turn [expr {[gy ea_mu 1] + 0.7}]
 spine $en_x [expr {$pmos_y + 1.0}] [dict get $c en]
-vline m4 $en_x [expr {$pmos_y + 1.0}] $en_turn
-hline m4 $en_x [gx ea_mu 0] $en_turn
-stack [gx ea_mu 0] [gy ea_mu 1] 2 4 1
-vline m4 [gx ea_mu 0] [gy ea_mu 1] $en_turn
 
-# drop the pull-up drain onto the gate bus
+# drop the pull-up drains onto the gate bus, sources up to vin
+track ea_mu [expr {$pmos_y + 1.0}] {0 2 4}
+track ea_mu [expr {$pmos_y - 1.0}] {1 3}
+riser [cx ea_mu 1] [expr {$pmos_y - 1.0}] $vin_y
+riser [cx ea_mu 3] [expr {$pmos_y - 1.0}] $vin_y
 set mu_x [expr {[cx ea_mu 0] + 0.3}]
 spine $mu_x [expr {$pmos_y + 1.0}] [dict get $c gate]
 
@@ -560,6 +575,222 @@ spine [dict get $lane qd] $qd_y [dict get $c qd] g
 # bring en from xre up the lane
 spine [dict get $lane en] [dict get $b en] [dict get $c en]
 
+# place the class-AB pull-up right of the monitor: comparison row, sense copy, PMOS row
+set ab_y 47.0
+set sense_y 55.5
+set boost_y 65.0
+set x 104.5
+foreach name {ad ao} {
+    place ea_$name [expr {$x + [width_of ea_$name] / 2.0}] $ab_y
+    set x [expr {$x + [width_of ea_$name]}]
+}
+place ea_qp3 118.5 $sense_y
+set x 107.5
+foreach name {apu apd apb} {
+    place ea_$name [expr {$x + [width_of ea_$name] / 2.0}] $boost_y
+    set x [expr {$x + [width_of ea_$name]}]
+}
+
+# join the comparison row's rings and drop them to the bias row's ring
+rect m1 [expr {[right_of ea_ad] - 0.5}] [expr {$ab_y - 0.15}] [expr {[left_of ea_ao] + 0.5}] [expr {$ab_y + 0.15}]
+set x [expr {[ring_x ea_ao] - 0.3}]
+rect m1 [expr {$x - 0.15}] [ring_y ea_mb2 1] [expr {$x + 0.15}] [ring_y ea_ao -1]
+
+# sources of the comparison row on one vss track, strapped to the rings
+set ab_vss [expr {$ab_y - 0.4}]
+track ea_ad $ab_vss {1}
+track ea_ao $ab_vss {1 3} [cx ea_ad 1]
+rect m1 [expr {[cx ea_ad 1] - 0.13}] [expr {$ab_vss - 0.2}] [expr {[ring_x ea_ad] + 0.08}] [expr {$ab_y + 0.4}]
+
+# ab: xar drain up the right side onto the xao gates, the xad diode and the sense copy's drain
+set ab_x [cx ea_ar 0]
+set ab_gate_y [gy ea_ao 1]
+riser $ab_x $drain_y $ab_gate_y
+hline m2 [gx ea_ad 0] $ab_x $ab_gate_y 0.29
+track ea_ad [expr {$ab_y + 0.4}] {0}
+riser [cx ea_ad 0] [expr {$ab_y + 0.4}] [gy ea_ad 1] {-g}
+rect m2 [expr {[gx ea_ad 0] - 0.15}] [gy ea_ad 1] [expr {[gx ea_ad 0] + 0.15}] $ab_gate_y
+via 1 [cx ea_qp3 0] $sense_y
+riser [cx ea_qp3 0] $sense_y $ab_gate_y
+
+# sense copy: source and ring on vout, gate on qd from channel C
+via 1 [cx ea_qp3 1] $sense_y
+riser [cx ea_qp3 1] $sense_y [dict get $c vout]
+rect m1 [expr {[cx ea_qp3 1] - 0.13}] [expr {$sense_y - 0.4}] [expr {[ring_x ea_qp3] + 0.08}] [expr {$sense_y + 0.4}]
+set qd_up_x 116.0
+riser $qd_up_x [dict get $c qd] [gy ea_qp3 1] {-g}
+hline m2 $qd_up_x [gx ea_qp3 0] [gy ea_qp3 1] 0.29
+
+# pu: the xao drains up to the xapd diode, the xapb drain and the xapu gates
+set vin_low [expr {$boost_y - 0.6}]
+set drain_high [expr {$boost_y + 0.6}]
+track ea_ao [expr {$ab_y + 1.0}] {0 2 4}
+track ea_apd $drain_high {0} [cx ea_apb 0]
+via 1 [cx ea_apb 0] $drain_high
+riser [cx ea_ao 4] [expr {$ab_y + 1.0}] $drain_high
+riser [cx ea_apd 0] $drain_high [gy ea_apd 1] {-g}
+hline m2 [gx ea_apu 0] [gx ea_apd 0] [gy ea_apu 1] 0.29
+rect m2 [expr {[gx ea_apd 0] - 0.15}] [gy ea_apd 1] [expr {[gx ea_apd 0] + 0.15}] [gy ea_apu 1]
+
+# xapu drains onto the gate spine
+track ea_apu $drain_high {0 2} $mu_x
+stack $mu_x $drain_high 2 4
+
+# xapb gate from the pb spine
+hline m2 [cx ea_mp1 2] [gx ea_apb 0] [gy ea_apb -1] 0.29
+stack [cx ea_mp1 2] [gy ea_apb -1] 2 4
+
+# vin: sources and rings on one track, up the right side to the vin bus
+set vin_x 134.5
+track ea_apu $vin_low {1} $vin_x
+track ea_apd $vin_low {1}
+track ea_apb $vin_low {1}
+foreach name {apd apb} {
+    rect m1 [expr {[cx ea_$name 1] - 0.13}] [expr {$boost_y - 0.4}] [expr {[ring_x ea_$name] + 0.08}] [expr {$boost_y + 0.4}]
+}
+riser $vin_x $vin_low $vin_y
+hline m2 $pmos_end $vin_x $vin_y
+foreach {left right} {apu apd apd apb} {
+    rect m1 [expr {[ring_x ea_$left] - 0.08}] [expr {$boost_y - 0.15}] \
+        [expr {2 * [lindex $::at(ea_$right) 0] - [ring_x ea_$right] + 0.08}] [expr {$boost_y + 0.15}]
+}
+
+# place the monitor's rows: deglitch capacitor left of the comparison row, PMOS row over the boost row
+set hys_y 75.5
+place ea_ce [expr {104.5 - [width_of ea_ce] / 2.0 - 0.2}] $ab_y
+set x 100.0
+foreach name {eb ib hy i2 el} {
+    place ea_$name [expr {$x + [width_of ea_$name] / 2.0}] $hys_y
+    set x [expr {$x + [width_of ea_$name]}]
+}
+
+# deglitch capacitor: gate on the en spine, everything else on its ring
+rect m1 [expr {[right_of ea_ce] - 0.5}] [expr {$ab_y - 0.15}] [expr {[left_of ea_ad] + 0.5}] [expr {$ab_y + 0.15}]
+track ea_ce $ab_vss {0 1 2} [cx ea_ad 1]
+rect m1 [expr {[cx ea_ce 2] - 0.13}] [expr {$ab_vss - 0.2}] [expr {[ring_x ea_ce] + 0.08}] [expr {$ab_y + 0.4}]
+hline m2 [gx ea_ce 0] [gx ea_ce 1] [gy ea_ce 1] 0.29
+stack $en_x [gy ea_ce 1] 2 4
+
+# join the PMOS row's rings, strap the stacks' outer columns to their rings
+foreach {left right} {eb ib ib hy hy i2 i2 el} {
+    rect m1 [expr {[ring_x ea_$left] - 0.08}] [expr {$hys_y - 0.15}] \
+        [expr {2 * [lindex $::at(ea_$right) 0] - [ring_x ea_$right] + 0.08}] [expr {$hys_y + 0.15}]
+}
+foreach name {eb el} {
+    set ring_left [expr {2 * [lindex $::at(ea_$name) 0] - [ring_x ea_$name]}]
+    rect m1 [expr {$ring_left - 0.08}] [expr {$hys_y - 0.4}] [expr {[cx ea_$name 0] + 0.13}] [expr {$hys_y + 0.4}]
+}
+
+# tie each stack's first gate to its middle column and its second gate to its last column
+foreach name {eb el} {
+    via 1 [cx ea_$name 1] [expr {$hys_y + 0.5}]
+    rect m2 [expr {[gx ea_$name 0] - 0.15}] [expr {$hys_y + 0.5}] [expr {[gx ea_$name 0] + 0.15}] [gy ea_$name 1]
+    hline m2 [gx ea_$name 0] [cx ea_$name 1] [expr {$hys_y + 0.5}]
+    via 1 [cx ea_$name 2] [expr {$hys_y - 0.5}]
+    rect m2 [expr {[gx ea_$name 1] - 0.15}] [gy ea_$name -1] [expr {[gx ea_$name 1] + 0.15}] [expr {$hys_y - 0.5}]
+    hline m2 [gx ea_$name 1] [cx ea_$name 2] [expr {$hys_y - 0.5}]
+}
+
+# vin on one track from xib to xi2, fed from the boost row's track
+set hys_vin [expr {$hys_y - 0.6}]
+set hys_drain [expr {$hys_y + 0.6}]
+track ea_ib $hys_vin {1 3} [cx ea_i2 1]
+foreach name {hy i2} {
+    rect m1 [expr {[cx ea_$name 1] - 0.13}] [expr {$hys_y - 0.4}] [expr {[ring_x ea_$name] + 0.08}] [expr {$hys_y + 0.4}]
+}
+track ea_hy $hys_vin {1}
+track ea_i2 $hys_vin {1}
+riser 118.0 $vin_low $hys_vin
+
+# en onto the xib gates from the en spine
+hline m2 $en_x [gx ea_ib 3] [gy ea_ib -1] 0.29
+stack $en_x [gy ea_ib -1] 2 4
+
+# enb on metal3 over the row: xib drains, the stack's top, the xhy and xi2 gates, and the rhigh to vss
+set enb_y 80.5
+track ea_ib $hys_drain {0 2 4}
+riser [cx ea_ib 4] $hys_drain $enb_y
+riser [gx ea_eb 1] [gy ea_eb 1] $enb_y {g-}
+riser [gx ea_hy 0] [gy ea_hy 1] $enb_y {g-}
+hline m2 [gx ea_hy 0] [gx ea_i2 0] [gy ea_hy 1] 0.29
+
+# en2: xi2 drain and the switch's gate, to the rhigh from the column
+set en2_y 81.5
+track ea_i2 $hys_drain {0}
+riser [cx ea_i2 0] $hys_drain $en2_y
+riser [gx ea_mu 3] $en2_y [gy ea_mu -1] {-g}
+
+# vtop: xhy drain down to a track over the pair and across to the divider's tap
+set vtop_y 70.0
+track ea_hy $hys_drain {0}
+riser [cx ea_hy 0] $vtop_y $hys_drain
+set tap_x [expr {([unit_x $rd_x 20 1] + [unit_x $rd_x 20 2]) / 2.0}]
+via 1 $tap_x $rd_top
+riser $tap_x $rd_top $vtop_y
+hline m2 $tap_x [cx ea_hy 0] $vtop_y
+
+# enlo: the last stack's top gate out to the right
+set enlo_y 79.5
+set enlo_x 129.5
+riser [gx ea_el 1] [gy ea_el 1] $enlo_y {g-}
+hline m2 [gx ea_el 1] $enlo_x $enlo_y
+
+# place the three rhigh arrays of the switch's rails in the right column
+# Each is 20 units of 40 um in series, ends at the top.
+set rh_top_y 74.0
+set rh_low_y 26.0
+set rh [dict create rb {142.0 74.0} rel {164.0 74.0} re2 {143.0 26.0}]
+dict for {name spot} $rh {
+    lassign $spot x0 y0
+    getcell ea_rh child 0 0 parent [um $x0] [um $y0] 0
+    set top [head $y0 40 1]
+    set bottom [head $y0 40 -1]
+    for {set i 0} {$i < 19} {incr i} {
+        strap $x0 20 $i [expr {$i + 1}] [expr {$i % 2 ? $top : $bottom}]
+    }
+}
+
+# rb: enb at its first unit, vss at its last
+lassign [dict get $rh rb] x0 y0
+set x [unit_x $x0 20 0]
+via 1 $x [head $y0 40 1]
+riser $x [head $y0 40 1] $enb_y
+hline m3 [gx ea_eb 1] [gx ea_hy 0] $enb_y
+stack [gx ea_hy 0] $enb_y 3 4
+stack $x $enb_y 3 4
+hline m4 [gx ea_hy 0] $x $enb_y
+set x [unit_x $x0 20 19]
+rect m1 [expr {$x - 0.23}] [head $y0 40 1] [expr {$x + 0.23}] [expr {$top_edge - 0.5}]
+
+# rel: enlo at its first unit, vss at its last
+lassign [dict get $rh rel] x0 y0
+set rel_x [unit_x $x0 20 0]
+via 1 $rel_x [head $y0 40 1]
+riser $rel_x [head $y0 40 1] [dict get $low enlo_mid]
+set x [unit_x $x0 20 19]
+rect m1 [expr {$x - 0.23}] [head $y0 40 1] [expr {$x + 0.23}] [expr {$top_edge - 0.5}]
+
+# re2: en2 at its first unit, enlo at its last
+lassign [dict get $rh re2] x0 y0
+set x [unit_x $x0 20 0]
+via 1 $x [head $y0 40 1]
+riser $x [head $y0 40 1] $en2_y
+hline m2 [gx ea_mu 3] $x $en2_y
+set re2_x [unit_x $x0 20 19]
+via 1 $re2_x [head $y0 40 1]
+riser $re2_x [head $y0 40 1] [dict get $low enlo_mid]
+
+# enlo trunk: xre's far end along the bottom, up the column's left side, across to rel and re2
+set x [unit_x $re_x 16 0]
+via 1 $x $re_bottom
+rect m2 [expr {$x - 0.2}] [dict get $low enlo] [expr {$x + 0.2}] $re_bottom
+hline m2 $x $enlo_x [dict get $low enlo]
+via 2 $enlo_x [dict get $low enlo]
+via 2 $enlo_x [dict get $low enlo_mid]
+via 2 $enlo_x $enlo_y
+vline m3 $enlo_x [dict get $low enlo] $enlo_y
+hline m2 $enlo_x $rel_x [dict get $low enlo_mid]
+
 # lay the channel buses
 bus [dict get $a tail] [unit_x $rs_x 2 1] [cx ea_mt 0] [cx ea_pair 1]
 bus [dict get $a vrep] [unit_x $rs_x 2 0] [cx ea_mc1 1]
@@ -572,12 +803,12 @@ bus [dict get $b en] [unit_x $re_x 16 15] [dict get $lane en]
 bus [dict get $b vdiv] [unit_x $rd_x 20 8] $edge_x
 bus [dict get $c fb] $fb_x [gx ea_q 3]
 bus [dict get $c ref] [gx ea_pair 2] [expr {[gx ea_q 1] + 0.6}] [cx ea_c2 1]
-bus [dict get $c qd] [dict get $lane qd] [cx ea_q 4]
+bus [dict get $c qd] [dict get $lane qd] [cx ea_q 4] $qd_up_x
 bus [dict get $c vcas] $vcas_x [cx ea_mp2 0]
 bus [dict get $c cd] $cd_x [cx ea_c1 0]
 bus [dict get $c en] [dict get $lane en] $en_x [cx ea_c2 0]
 bus [dict get $c gate] [cx ea_m4 2] $gate_x $mu_x
-bus [dict get $c vout] [dict get $lane vout] [cx ea_q 0]
+bus [dict get $c vout] [dict get $lane vout] [cx ea_q 0] [cx ea_qp3 1]
 
 # draw the substrate ring around the block
 ptap 0.5 0.5 [expr {$right_edge - 0.5}] 1.0
