@@ -42,16 +42,25 @@ pictures: layout
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-# run every configuration whole, side by side, and stop on FAIL or ERROR
-# The drawn blocks' configurations are short, so they run beside the whole circuit's.
-# signoff shares its workers among the faults, so nine of them give each of the whole
-# circuit's three faults one worker a corner.
-SIGNOFF_JOBS ?= 9
+# run every configuration whole and stop on FAIL or ERROR
+# On eight cores or more the drawn blocks' configurations run beside the whole circuit's, with
+# nine workers, so each of the whole circuit's three faults gets one worker a corner. On fewer
+# cores the configurations run one after another with a worker a core, because signoff's
+# time-out is wall time and an overloaded machine stretched a 6-minute stability run past it.
+CORES := $(shell nproc 2>/dev/null || echo 2)
+FEW_CORES := $(filter 1 2 3 4 5 6 7,$(CORES))
+SIGNOFF_JOBS ?= $(if $(FEW_CORES),$(CORES),9)
+SIGNOFF_TOGETHER ?= $(if $(FEW_CORES),no,yes)
 signoff: setup layout
-	@mkdir -p build; for config in $(SIGNOFF_CONFIGS); do \
+	@mkdir -p build; echo "== $(CORES) cores, $(SIGNOFF_JOBS) workers, configurations together: $(SIGNOFF_TOGETHER)"; \
+	for config in $(SIGNOFF_CONFIGS); do \
 	  name=$$(basename $$config .toml); rm -f build/signoff-$$name.log build/signoff-$$name.rc; \
 	  echo "== signoff run $$config started"; \
-	  { signoff run -j $(SIGNOFF_JOBS) $$config > build/signoff-$$name.log 2>&1; echo $$? > build/signoff-$$name.rc; } & \
+	  if [ "$(SIGNOFF_TOGETHER)" = yes ]; then \
+	    { signoff run -j $(SIGNOFF_JOBS) $$config > build/signoff-$$name.log 2>&1; echo $$? > build/signoff-$$name.rc; } & \
+	  else \
+	    signoff run -j $(SIGNOFF_JOBS) $$config > build/signoff-$$name.log 2>&1; echo $$? > build/signoff-$$name.rc; \
+	  fi; \
 	done; wait; status=0; for config in $(SIGNOFF_CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  echo "== signoff run $$config"; cat build/signoff-$$name.log; \

@@ -4,9 +4,13 @@ sieldo brown-out
 * ramp a cell of 5 ohm from 2.0 V down through the supply monitor's threshold and back
 * The cell rises from 0 V first, so the regulating state comes from the transient and not from an
 * operating point at 2 V. benches/brownout.py takes the regulated level from the first 40 us of
-* the record, so the record starts at 200 us and the cell leaves 2.0 V at 250 us.
-vcell cell 0 pwl(0 0 20u 2.0 250u 2.0 2.25m 1.2 2.45m 1.2 4.45m 2.0 4.6m 2.0)
+* the record, so the record starts at 200 us and the cell leaves 2.0 V at 250 us. It passes
+* 1.55 to 1.25 V, where the monitor cuts off and releases, at 0.3 V/ms each way.
+vcell cell 0 pwl(0 0 20u 2.0 250u 2.0 350u 1.55 1.35m 1.25 1.45m 1.25 2.45m 1.55 2.55m 2.0 2.7m 2.0)
 rcell cell vin 5
+* 1 nF of decoupling at the pin, as every supply pin has. Without it the step of the load current
+* at cut-off stopped the transient with timestep too small at slow_cold.
+cpin vin 0 1n
 vref ref_src 0 0.8
 rref ref_src ref 1k
 iib vin ibias 2u
@@ -30,9 +34,10 @@ set wr_singlescale
 set wr_vecnames
 save v(vin) v(vout)
 
-* step up to 1 us
-* Every figure agrees with a 100 ns limit within 0.1% at typical and fast_hot.
-tran 100n 4.6m 200u 1u
+* step up to 0.2 us
+* With 1 us steps the cut-off stopped with timestep too small at typical and slow_cold on the
+* extracted core.
+tran 100n 2.7m 200u 0.2u
 wrdata brownout.dat v(vin) v(vout)
 .endc
 .end

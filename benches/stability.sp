@@ -43,8 +43,8 @@ save vout gate_amp gate vprobe#branch
 
 * list the load cases for the measurement script
 * Keep two values or more in each compose, because one value makes a scalar that ngspice refuses to index.
-set cases = ( no_load light_load mid_load full_load )
-compose load_currents values 0 100u 1m 10m
+set cases = ( no_load full_load )
+compose load_currents values 0 10m
 echo $cases > tian_cases.txt
 
 * Keep the counter in the constants plot by creating it before the first analysis, because a vector made later is lost with its plot.

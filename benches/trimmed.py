@@ -41,6 +41,9 @@ START_RAMP = 20e-6
 START_END = 100e-6
 EDGE = 1e-6
 HOLD = 6e-6
+# The sign-off sweep reaches its no-load points by steps of 1 mA, after which VOUT still moved by
+# 21 uV on one mismatch sample after 6 us, so those plateaus are held twice as long.
+NO_LOAD_HOLD = {"signoff": 12e-6, "dense": HOLD}
 WINDOW = 1e-6
 SETTLE_LOOKBACK = 3e-6
 
@@ -88,7 +91,7 @@ def sweep_schedule(kind="signoff"):
     return unique
 
 
-def waveforms(schedule):
+def waveforms(schedule, no_load_hold=HOLD):
     """PWL corners of VIN and load, and the end time of every plateau."""
     vin_corners = [(0.0, 0.0), (START_RAMP, TRIM_VIN)]
     load_corners = [(0.0, 0.0), (START_RAMP, TRIM_LOAD)]
@@ -104,7 +107,7 @@ def waveforms(schedule):
         now += EDGE * math.ceil(steps - 1e-9)
         vin_corners.append((now, next_vin))
         load_corners.append((now, next_load))
-        now += HOLD
+        now += no_load_hold if next_load == 0 else HOLD
         ends.append(now)
         vin, load = next_vin, next_load
     return vin_corners, load_corners, ends
@@ -114,8 +117,8 @@ def pwl(corners):
     return "pwl(" + " ".join(f"{time_point:.9g} {value:.9g}" for time_point, value in corners) + ")"
 
 
-def netlist(header, cells, top, schedule, include_top, vcore):
-    vin_corners, load_corners, _ = waveforms(schedule)
+def netlist(header, cells, top, schedule, include_top, vcore, no_load_hold=HOLD):
+    vin_corners, load_corners, _ = waveforms(schedule, no_load_hold)
     lines = [
         "* sieldo trimmed output",
         f".include {header}",
@@ -170,8 +173,8 @@ def control_trim():
     return "\n".join([".control", "set numdgt=12", "save v(vout)", *trim_settle_lines(), ".endc", ".end", ""])
 
 
-def control_sweep(code, vcore, temp, schedule):
-    _, _, ends = waveforms(schedule)
+def control_sweep(code, vcore, temp, schedule, no_load_hold=HOLD):
+    _, _, ends = waveforms(schedule, no_load_hold)
     lines = [".control", "set numdgt=12", "save v(vout)", *trim_settle_lines()]
 
     # apply the picked code and the run's temperature
@@ -320,7 +323,7 @@ def main():
     kind = sweep_kind()
     schedule = sweep_schedule(kind)
     print(f"{kind} sweep of {len(schedule)} plateaus", flush=True)
-    circuit = netlist(header, cells, top, schedule, include_top, vcore)
+    circuit = netlist(header, cells, top, schedule, include_top, vcore, NO_LOAD_HOLD[kind])
 
     # run 1: code 16 at 25 C, 2.5 V, 1 mA
     print(f"run 1: code {MEASURED_CODE} at {TRIM_TEMP:g} C, {TRIM_VIN} V, {TRIM_LOAD * 1e3:g} mA", flush=True)
@@ -340,7 +343,7 @@ def main():
     # run 2: the same measurement again, then the sweep at the run's temperature
     print(f"run 2: code {MEASURED_CODE} again at {TRIM_TEMP:g} C, then code {result.code} over "
           f"{len(schedule)} plateaus at {temp:g} C", flush=True)
-    text = run_ngspice(circuit + control_sweep(result.code, vcore, temp, schedule), folder, "run2")
+    text = run_ngspice(circuit + control_sweep(result.code, vcore, temp, schedule, NO_LOAD_HOLD[kind]), folder, "run2")
     temps = check_log(text, [TRIM_TEMP, temp])
     print(f"run 2: analyses at {temps[0]:g} C and {temps[1]:g} C", flush=True)
     names = [f"{kind}_{index:03d}" for index in range(len(schedule)) for kind in ("sweep", "before")]

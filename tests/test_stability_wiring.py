@@ -8,7 +8,8 @@ ROOT = Path(__file__).resolve().parents[1]
 TOP = ROOT / "cells" / "sieldo.spice"
 DECK = ROOT / "benches" / "stability.sp"
 CLOAD_DECK = ROOT / "benches" / "stability_cload.sp"
-DECKS = [DECK, CLOAD_DECK]
+LIGHT_DECK = ROOT / "benches" / "stability_light.sp"
+DECKS = [DECK, LIGHT_DECK, CLOAD_DECK]
 DECOUPLING = ("cdecoupling", "rdecoupling")
 PORTS = {"error_amp": 8, "comp_cap": 2, "pass_device": 3, "trim_divider": 8, "output_cap": 2}
 
@@ -221,8 +222,16 @@ def test_stability_deck_loads():
     currents = list_of(lines, "compose", "load_currents")
     print(f"stability cases: {dict(zip(cases, currents))}")
     assert len(cases) == len(currents)
-    assert dict(zip(cases, currents)) == {"no_load": "0", "light_load": "100u", "mid_load": "1m", "full_load": "10m"}
+    assert dict(zip(cases, currents)) == {"no_load": "0", "full_load": "10m"}
     assert "iload vout 0 dc 0" in DECK.read_text()
+
+
+def test_light_load_deck_loads():
+    lines = control_lines(LIGHT_DECK.read_text())
+    cases = list_of(lines, "set", "cases")
+    currents = list_of(lines, "compose", "load_currents")
+    print(f"light-load cases: {dict(zip(cases, currents))}")
+    assert dict(zip(cases, currents)) == {"light_load": "100u", "mid_load": "1m"}
 
 
 def test_cload_deck_cases():

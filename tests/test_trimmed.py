@@ -250,3 +250,13 @@ def test_bench_with_a_garbled_temperature_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("SIGNOFF_TEMP", "hot")
     with pytest.raises(BenchError, match="SIGNOFF_TEMP is not a number"):
         trimmed.environment()
+
+
+def test_no_load_plateaus_hold_longer_in_the_sign_off_sweep():
+    # from 2.5 V, 1 mA: 2 us to 0 mA and a 12 us hold, then 9 us to 1.6 V and a 12 us hold,
+    # then 2 us to 1 mA and the plain 6 us hold
+    print("checking the no-load hold")
+    _, _, ends = trimmed.waveforms(trimmed.sweep_schedule()[:3], trimmed.NO_LOAD_HOLD["signoff"])
+    assert ends == [pytest.approx(value, abs=1e-12) for value in (114e-6, 135e-6, 143e-6)]
+    _, _, dense_ends = trimmed.waveforms([(1.6, 0.0), (1.7, 0.0)], trimmed.NO_LOAD_HOLD["dense"])
+    assert dense_ends == [pytest.approx(115e-6, abs=1e-12), pytest.approx(122e-6, abs=1e-12)]
