@@ -40,14 +40,20 @@ VIN                    1.6 to 3.6 V     the specification's range, every row run
 Temperature            -20 to 85 C      trim at 25 C
 Load on VOUT           0 to 10 mA       steps with edges of 1 us or slower
 REF                    0.8 V            the testbenches drive it through 1 kohm
-IBIAS                  2 uA             the testbenches feed it from VIN, with 100 Mohm across
+IBIAS                  2 uA             the start-up testbenches feed it through an hv PMOS mirror from VIN
 Core supply for TRIM   1.08 to 1.32 V   logic high on a TRIM pin
-Capacitance on VOUT    100 pF on chip   more capacitance on VOUT has not been simulated
+Capacitance on VOUT    100 pF on chip   at most 0.1 nF more keeps 45 deg at no load (see below)
 =====================  ===============  ======================================================
 
 You must drive every TRIM pin from static logic. The TRIM inputs are lv inverters that run
 from VOUT, and a high level is the core supply that VOUT feeds. Code 16 (TRIM4 high, the others
 low) is the nominal code, and a higher code raises VOUT.
+
+Added capacitance on VOUT moves the output pole of this cap-less loop. With 1 ohm in series,
+0.1 nF more keeps 48.9 deg at a true 0 mA, 0.3 nF gives 37.4 deg and 1 nF 25.1 deg, while 10 mA
+keeps at least 52 deg up to 3 nF (``stability_cload`` and a copy of it, extracted core, every
+corner and VIN end, run before the class-AB drive was added). Keep the core's own decoupling
+under 0.1 nF, or behind a resistor that isolates it from VOUT.
 
 REF and IBIAS carry no signal and can be routed as quiet DC nets. REF drives three MOS gates
 (the input pair, the overshoot clamp and the supply monitor) and draws no DC current. Every
@@ -59,8 +65,8 @@ Electrical characteristics
 The table gives each figure at the typical corner (tt, 25 C, VIN 2.5 V unless stated) and the
 least and greatest over the three sign-off corners (typical; slow_cold: ss, -20 C, VIN 1.6 V;
 fast_hot: ff, 85 C, VIN 3.6 V, each with the passives' matching corner). All of them come from
-one whole run, ``signoff run --release signoff/sieldo.toml`` on commit 16fe676, with the drawn
-blocks extracted, except where the Source column names another run. Where a row is taken at
+one whole run, the ``signoff run signoff/sieldo.toml`` of the CI run of commit 523ad97, with the
+drawn blocks extracted, except where the Source column names another run. Where a row is taken at
 two supplies or temperatures, the typical column gives both.
 
 .. list-table::
@@ -85,7 +91,7 @@ two supplies or temperatures, the typical column gives both.
      - as above, typical process, 30 samples at -20 and 85 C
      -
      -
-     - 0.39
+     - 0.38
      - % of 1.2 V
      - extracted
    * - Output error after trim, mismatch
@@ -125,57 +131,57 @@ two supplies or temperatures, the typical column gives both.
      - extracted
    * - Phase margin, no load
      - VIN 1.6 and 3.6 V
-     - 60.5
-     - 61.7, 61.5
-     - 63.2
+     - 60.2
+     - 61.8, 61.5
+     - 64.0
      - deg
      - extracted
    * - Phase margin, 10 mA
      - VIN 1.6 and 3.6 V
-     - 49.8
-     - 58.5, 53.7
-     - 65.5
+     - 50.3
+     - 59.4, 54.5
+     - 66.8
      - deg
      - extracted
    * - Undershoot
      - 0.1 to 10 mA in 1 us
-     - 69.3
-     - 84.7
-     - 109.2
+     - 73.6
+     - 90.2
+     - 116.5
      - mV
      - extracted
    * - Overshoot on a step down
      - 10 to 0.1 mA in 1 us
-     - 98.7
-     - 122.3
-     - 158.4
+     - 90.9
+     - 90.9
+     - 106.9
      - mV
-     - extracted, ``load_step`` bench, no row
+     - extracted, project row
    * - Overshoot on release
      - 10 to 0 mA in 1 us
-     - 113.6
-     - 142.1
-     - 183.5
+     - 90.6
+     - 90.6
+     - 115.9
      - mV
-     - extracted; misses the project's 150 mV aim
+     - extracted, project row
    * - Load regulation
      - 0.1 to 10 mA, settled
      - 1.74
      - 2.11
-     - 3.94
+     - 3.95
      - mV
      - extracted, ``load_step`` bench, no row
    * - Supply rejection at 10 kHz
      - 10 mA, VIN 1.8 V
-     - 52.2
-     - 54.0
-     - 55.3
+     - 52.4
+     - 54.1
+     - 55.4
      - dB
      - extracted
    * - Quiescent current from VIN
      - no load, VIN 3.6 V, IBIAS included
      -
-     - 90.4
+     - 89.2
      -
      - uA
      - extracted, typical corner only
@@ -183,7 +189,7 @@ two supplies or temperatures, the typical column gives both.
      - 100 us after a 10 us VIN ramp, 1 mA
      - 0.079
      - 0.104
-     - 0.182
+     - 0.181
      - % of 1.2 V
      - extracted
    * - Peak output during start-up
@@ -200,6 +206,27 @@ two supplies or temperatures, the typical column gives both.
      - 1.2023
      - V
      - extracted
+   * - Phase margin, 0.1 mA
+     - VIN 1.6 and 3.6 V
+     - 65.6
+     - 68.5, 68.3
+     - 71.9
+     - deg
+     - extracted, project row
+   * - Phase margin, 1 mA
+     - VIN 1.6 and 3.6 V
+     - 55.8
+     - 60.0, 60.8
+     - 65.3
+     - deg
+     - extracted, project row
+   * - Supply monitor release and cut-off
+     - VIN at the pin, cell of 5 ohm, 120 ohm on VOUT
+     - 1.34
+     -
+     - 1.45
+     - V
+     - ``brownout``, slow_cold and fast_hot extracted; release 1.44 to 1.45 V, cut-off 1.34 to 1.36 V
    * - Output noise
      - 10 Hz to 100 kHz, 10 mA, from ``.noise``
      - 51.2
@@ -210,7 +237,7 @@ two supplies or temperatures, the typical column gives both.
    * - Model against transistors
      - trimmed output, 25 C, VIN 2.5 V, 1 mA
      -
-     - 0.0024
+     - 0.0027
      -
      - mV
      - model, typical corner only
@@ -270,7 +297,11 @@ With VIN ramping from 0 V to its final value in 10 us and 1 mA of load, VOUT is 
 1.2 V 100 us later at every corner and never rises above 1.215 V. VOUT passes 1 V when VIN has
 reached 1.6 to 2.0 V, depending on the corner, and before that it stays under 0.14 V.
 
-On a slow ramp VOUT shows a bump below VIN 1 V. With a 1 ms ramp VOUT follows VIN up to 0.72
+On a slow ramp VOUT now stays under 0.2 mV until the monitor releases (1 ms ramp, every
+corner, extracted core, CI run of commit 523ad97), with IBIAS and REF rising with VIN as a
+reference on the same cell would. The paragraph below describes the earlier circuit.
+
+On a slow ramp the earlier circuit showed a bump below VIN 1 V. With a 1 ms ramp VOUT follows VIN up to 0.72
 to 0.96 V while VIN passes about 0.5 to 1.04 V (fast_hot to slow_cold). A run at typical that
 saved the pass gate shows the cause. Below 1 V the PMOS mirror of the amplifier is off while
 the bias sinks already work, so the output side pulls the pass gate low and the pull-up switch
@@ -281,11 +312,12 @@ short 0.7 to 1 V pulse while the cell voltage rises slowly, hold it in reset unt
 passed 1.6 V. The figures come from the ``startup`` runs of the whole run named above
 (extracted core), read from their waveforms.
 
-A load step from 0.1 to 10 mA in 1 us dips VOUT by at most 109 mV and a step back by at most
-158 mV, each settling within a few microseconds (see the load-step curve). Releasing 10 mA to
-nothing in 1 us raises VOUT by up to 184 mV at fast_hot, so the load must tolerate about 1.39 V
-for about a microsecond. This misses the project's own 150 mV aim, which comes from the 1.32 V
-top of the core supply, and is listed under Open items.
+A load step from 0.1 to 10 mA in 1 us dips VOUT by at most 117 mV and a step back by at most
+107 mV, each settling within a few microseconds. Releasing 10 mA to nothing in 1 us raises VOUT
+by up to 116 mV at fast_hot, so VOUT stays under 1.32 V, the top of the core supply. A class-AB
+pull-up on the pass gate acts only beyond a dead zone above balance, so it draws nothing in
+regulation. After its action VOUT dips once, by about 50 mV at typical (schematic), and settles
+within a microsecond. The load-step curve was drawn before the class-AB drive was added.
 
 Behaviour on bad inputs
 -----------------------
@@ -308,9 +340,10 @@ run behind them are known; the others are stated as not simulated.
        it is not trimmed, so you must drive every pin.
      - ``trim_mid`` bench, every corner, extracted; slow_cold and fast_hot on commit fe837c8, typical on its parent with the same bench not yet committed
    * - IBIAS missing
-     - The supply monitor has no tail current, so its output falls to VSS, the pull-up holds
-       the pass gate at VIN, and VOUT stays at 29 mV with nothing on it.
-     - ``no_bias``, fast_hot, schematic, commit 3718922
+     - The supply monitor has no tail current, so the pull-up switch's gate rests on its low
+       rail, two PMOS diodes under VIN (1.6 to 1.9 V at VIN 3.6 V), the switch holds the pass
+       gate at VIN, and VOUT stays at 29 mV with nothing on it. VIN then draws 1.2 to 4.9 uA.
+     - a copy of ``no_bias`` at VIN 3.6 V, every corner, schematic, commit 5cf864a
    * - IBIAS 20% low (1.6 uA)
      - The output regulates at 1.205 V.
      - ``no_bias``, fast_hot, schematic, commit 3718922
@@ -319,10 +352,11 @@ run behind them are known; the others are stated as not simulated.
        50 us after VIN the peak was 1.204 V.
      - ``late_inputs``, slow_cold, schematic, commit 3718922
    * - VIN below 1.6 V
-     - From VIN 1.47 to 1.48 V the monitor releases the pass device and the output regulates,
-       but nothing under 1.6 V is specified. Below that the pass device is held off, except
-       below 1 V on a slow ramp (see Start-up and load release).
-     - ``startup``, 1 ms ramp, extracted
+     - The monitor releases the pass device at about 1.45 V and, once released, cuts it off only
+       under about 1.35 V (VIN at the pin, 10 mA, cell of 5 ohm). In between the output is in
+       dropout. Nothing under 1.6 V is specified. Below the release the pass device is held off,
+       except partway on a slow ramp (see Start-up and load release).
+     - ``brownout``, slow_cold and fast_hot extracted, every corner schematic
    * - REF missing or wrong
      - The loop holds ``fb`` at REF, so VOUT follows REF x 1.5. Not simulated.
      - none
@@ -359,6 +393,15 @@ flagged at one time point of the VIN ramp, which has not been looked into. The e
 (``make soa``, same commit) flags the same devices and worst values under the extracted device
 names, some of them as Vsb where extraction swapped source and drain.
 
+Without IBIAS, or before it arrives, the pull-up switch holds the pass gate at VIN, so the
+fifteen pass instances stand off all of VIN between drain and source and between gate and drain
+while VOUT is held near 0 V. This is the one written exception: the pass device must stand off
+the cell whenever the output is held low. The switch's own gate now rests two PMOS diodes under
+VIN, 1.7 to 2.0 V from its source at VIN 3.6 V (schematic, every corner, commit 5cf864a). A run
+of the three cases (regulation, IBIAS at zero, IBIAS 50 us late) before that change listed the
+cascodes, ``xmb1``, ``xmp2`` and ``xcp2`` at 3.1 to 3.5 V without IBIAS (``make soa``,
+extracted, design notes); it has not been repeated on the committed circuit and is an open item.
+
 Layout
 ------
 
@@ -370,8 +413,8 @@ drawn yet. The output capacitor alone is sixteen MIM squares of 64.7 um.
 ============  ===========  ===============================================================
 Block         Area         Contents
 ============  ===========  ===============================================================
-error_amp     12,495 um2   common-centroid input pair with dummies, interdigitated mirror, matched cascodes and sinks, substrate tie ring
-comp_cap      4,489 um2    one 65.8 um MIM square, top plate on ``comp``
+error_amp     17,605 um2   common-centroid input pair with dummies, interdigitated mirror, matched cascodes and sinks, the class-AB drive and the monitor's rails beside them, substrate tie ring
+comp_cap      4,020 um2    one 62.2 um MIM square, top plate on ``comp``
 trim_divider  5,399 um2    600 rppd units in one equal-pitch array with end dummies, the selector and the TRIM inverters
 ============  ===========  ===============================================================
 
@@ -413,15 +456,15 @@ Open items
 
 These items are open. CI prints the project's list of them, ``signoff/pending``, on every run.
 
-- Load release. VOUT rises by up to 184 mV when 10 mA is released in 1 us (fast_hot,
-  extracted), against the project's 150 mV aim. The gate pull-up is class A, and a class-AB
-  pull-up has not been tried yet.
+- Brown-out at typical. The ``brownout`` transient on the extracted core stops with "timestep
+  too small" at the monitor's release at typical; slow_cold and fast_hot on the extracted core
+  and every corner on the schematic pass once each way within 1.5 us.
 - Output noise. 66.1 uVrms at fast_hot against the specification's stretch aim of 60 uVrms.
-- Slow ramps below VIN 1 V. VOUT follows VIN up to 0.86 V while VIN passes 0.6 to 0.95 V, as
-  described under Start-up and load release.
+- Capacitance on VOUT. 45 deg at no load holds only up to about 0.1 nF added.
+- Ratings without IBIAS. The cascodes and some bias devices stand off more than 3.0 V with IBIAS
+  missing at VIN 3.6 V; the list below was made before the switch's gate was clamped.
 - Layout. The pass device, the output capacitor and the top-level routes are not drawn, so
   sieldo is not yet one drawn macro. Their figures come from the schematic with estimated wire
   loads.
-- Not simulated. A power-down mode (later work in the specification), more capacitance on
-  VOUT than the on-chip 100 pF, a missing REF, and the single SWSOA warning of the IBIAS diode
-  during the VIN ramp.
+- Not simulated. A power-down mode (later work in the specification), a missing REF, and the
+  curves, the crossings listing and ``amp_headroom`` on the circuit with the class-AB drive.

@@ -261,6 +261,229 @@ bench's 20 uV limit. Starting the trim 40 us earlier did not lower the CPU time.
 maximum step in ``trim`` stopped with "timestep too small" at slow_cold and fast_hot, and a 40
 us start with 8 us codes did so at typical.
 
+Sign-off on two cores
+---------------------
+
+A later machine may have two cores, where the landed CI (about 14,400 CPU seconds, 32 minutes on
+eight cores) would take about two hours against the 120 minutes that CI may take. Three quarters
+of the whole circuit's spec stage were the 66 runs of ``trimmed``, each a transient of 123
+plateaus of 7 us.
+
+The ``trimmed`` rows now hold nine plateaus: VIN 1.6, 2.5 and 3.6 V at 0, 1 and 10 mA. The
+dense walk of every 0.1 V and 0.5 mA stays as ``make trimmed_dense`` (``TRIMMED_SWEEP=dense``),
+and ``benches/sweep_density.py`` compares the worst point of every dense run with the worst of
+the nine points inside it. Over all 66 runs of the locked rows (three corners at -20 and 85 C,
+and the 30 mismatch samples at both temperatures, extracted core, commit c8fa29d) the largest
+gap was 0.0002 percentage points, at sample 29 at 85 C, where the dense worst lies at VIN 2.3 V
+and 10 mA, 0.2578% at 2.5 V against 0.2580%. The tolerance is 0.01 percentage points. Every
+other run had its worst point on one of the nine (39 at VIN 3.6 V, 26 at 1.6 V).
+
+The nine-point sweep then gave the same figures as the dense one to the last printed digit at
+every corner and on every sample (worst 0.43917% at fast_hot, 85 C; 0.38842% on the samples),
+for 4,008 instead of 10,693 ngspice CPU seconds (``signoff sim signoff/sieldo.toml trimmed
+--samples 30`` on commit 62d7dd4, extracted core).
+
+A clean clone of commit 523ad97, with an empty HOME and CI=true, took 1769 s (29.5 minutes) as
+``SIGNOFF_JOBS=9 SIGNOFF_TOGETHER=yes taskset -c 2-7 bash .ci/run``, that is in the eight-core
+mode on six cores while the two-core run below held the other two, so on eight free cores it can
+only be shorter. ``taskset -c 0,1 bash .ci/run`` on another clean clone of the same commit is
+recorded in the next paragraph. An earlier two-core run of commit b6d13d6, which still ran the four configurations side
+by side with nine workers each, stopped after 91 minutes: one ``stability`` run at typical, six
+CPU minutes, was stretched past signoff's 30-minute time-out by the load. ``make signoff`` now
+runs one configuration at a time with a worker a core on fewer than eight cores.
+
+The budget below gives CPU seconds for each configuration and bench. The sieldo figures are each
+run's wall time in the whole run of commit 5cf864a, which had six workers on six otherwise idle
+cores, so wall time stands for CPU time; the benches changed after it are scaled from the CI run
+of commit 523ad97 and marked as estimates. The drawn blocks' figures are their checks' times in
+that CI run.
+
+====================================================  =========  ========================================
+Configuration and bench                               CPU s      Note
+====================================================  =========  ========================================
+sieldo ``trimmed``, 66 runs                           4,650      4,309 measured, no-load holds added after
+sieldo ``load_step``, 3 corners                       640
+sieldo ``trim``, 3 corners                            640
+sieldo ``startup``, 3 corners                         450
+sieldo ``stability`` and ``stability_light``          750        6 runs each, split after 5cf864a
+sieldo ``brownout``, 3 corners                        460        estimate, 0.2 us steps after 5cf864a
+sieldo ``psr``, ``noise``, ``model``, others          450        regulation, quiescent as well
+sieldo faults                                         600        estimate; two aimed at ``regulation``
+trim_divider (``divider_step`` and checks)            620        estimate from its 242 s with three workers
+error_amp and comp_cap                                70
+layout, tests, rule script                            60
+Total                                                 9,400      78 minutes on two cores
+Power-down mode, estimate                             1,900      six wake-up transients, ``powerdown``, ``en_levels``, a fault
+Drawn macro, estimate                                 550        two drawn blocks and the macro's DRC, LVS and one row
+Total with both                                       11,850     99 minutes on two cores
+====================================================  =========  ========================================
+
+Both later parts do not fit the 90 minutes on two cores as estimated: about 1,100 CPU seconds
+more must be found. The candidates, each to be shown on every figure it gives before it is
+taken: the wake-up cases inside the ``startup`` transient, which already ramps VIN at every
+corner; ``load_step`` at a 20 ns step (640 s at 10 ns); the 1 ms ramp of ``startup`` at a 2 us
+step; and the ``trim`` bench's 32 codes with shorter holds. Every row keeps its figure within the
+tolerance recorded above; no row was dropped and no limit eased.
+
+Class-AB pull-up of the pass gate
+---------------------------------
+
+The release overshoot of 184 mV came from the gate's class-A pull-up. The pair's tail is 6 uA
+and both cascode sinks carry a fixed 12 uA, so the net pull-up on the pass gate is at most 6 uA,
+while the last milliampere of a release needs the gate to move by about 0.2 V in 0.1 us. The
+pull-up must be off at balance (design review, finding 23), so it works from the overshoot
+clamp's small side with a dead zone. A copy of that side is compared with a current from IBIAS
+at the node ``ab``; at balance the copy is the smaller, so ``ab`` rests near the sink's source
+and ``xao`` is off. Past the trip the excess is mirrored into ``pu`` and a PMOS from VIN on the
+pass gate. A 0.25 uA source from the ``pb`` line holds ``pu`` at VIN until ``xao`` carries more
+than that, which adds a second dead zone and returns ``pu`` to VIN within a few tenths of a
+microsecond after each event. Without it ``pu`` crept back over tens of microseconds and the
+pull-up kept leaking into the gate.
+
+Each attempt below is the worst of a copy of the ``load_step`` deck that also saved the gate,
+``ab`` and ``pu`` (run by hand outside the project on the schematic at every corner). "Dip" is
+how far VOUT falls under its level after the release, the measure of the ringing that follows.
+
+==========================================================================  ================  ===========  =============  ====
+Attempt                                                                     Release mV        Step-down    Dip mV          Kept
+                                                                            ff / tt / sc      mV, ff       ff / tt / sc
+==========================================================================  ================  ===========  =============  ====
+Landed class-A pull-up                                                      187 / 145 / 116   161          15 / 17 / 12   -
+1: copy 1:1 against 1.5 uA, gain 40                                         154 / 144 / 116   148          69 / 80 / 15   no
+2: as 1, gain 200                                                           149 / 144 / 116   148          83 / 122 / 19  no
+3: as 1, against 1.25 uA                                                    113 / 130 / 115   92           66 / 99 / 54   no
+4: clamp pair at W/L 4 (4/1, 12/1), 1.5 uA, gain 40, ``pu`` held at VIN     107 / 120 / 112   101          47 / 83 / 61   no
+5: as 4, gain 20                                                            110 / 123 / 112   101          27 / 53 / 33   yes
+6: as 4, gain 10                                                            126 / 129 / 112   112          24 / 33 / 17   no
+==========================================================================  ================  ===========  =============  ====
+
+The first attempt tripped only about 90 mV above balance, because the clamp pair at W/L 1 runs
+in moderate inversion and its small side grows by a third for 50 mV on VOUT; a larger gain then
+bought almost nothing. Attempt 3 trips earlier but leaves the copy at balance only 25% under the
+reference, about 2.5 sigma of the 1/0.5 mirror's mismatch. The clamp pair at W/L 4 (the same
+gate area) works in weak inversion and turns twice as sharply, so the trip can stay at 1.5 times
+the balance current. Gain trades the overshoot against the dip that follows: the pull-up stays
+on while VOUT is above its trip and lifts the gate past its final level. The kept design takes
+the copy as 4/3 of the clamp's small side (1.33 uA at balance) against a 2 uA mirror from IBIAS
+that is drawn exactly like the other IBIAS mirrors, so the trip is unchanged at 1.5 uA of the
+small side.
+
+The waveforms of the kept design at typical show one dip after the release, to 1.148 V 0.5 us
+after the peak, back within 1 mV of the level after another 0.5 us, with no second cycle. The
+class-A design dipped to 1.184 V and settled in the same time. The dip is therefore larger,
+53 mV against 17 mV at typical on the schematic, but the release rings for no more cycles.
+
+The copy on the clamp's diode cost 1.1 deg at 10 mA (slow_cold, VIN 3.6 V: 49.05 deg against
+50.26 deg without the copy, ``stability`` on the schematic), which took the schematic under the
+50 deg aim. Cc was lowered from 6.5 to 6.0 pF (50.36 deg, with a 1:1 copy) and then to 5.8 pF
+for the 4/3 copy, which gives at least 50.5 deg at 10 mA and 57.2 deg at 0 mA at every corner
+and VIN end on the schematic (copy of the configuration with the variant's cells, run by hand).
+At balance ``pu`` sits within 0.1 mV of VIN at every corner, VIN 3.6 V, 0 to 10 mA.
+
+Hysteresis of the supply monitor
+--------------------------------
+
+The ``brownout`` bench feeds VIN from a cell with 5 ohm inside and 1 nF at the pin, loads VOUT
+with 120 ohm alone and ramps the cell slowly through the monitor's threshold and back. Without
+hysteresis VOUT did not chop but slid between 90% and 10% of its level in 104 to 112 us each
+way, while VIN at the pin stayed within 9 mV of the threshold: the monitor and the pull-up switch
+held VIN there, and VOUT followed the cell at 24 times its slope (extracted core, every corner,
+before the change). The attempts, each on the schematic with a copy of the bench:
+
+1. A PMOS across the divider's top segment, gated by the monitor's diode node ``cd``. VOUT still
+   slid over 150 us at typical with ``en`` stalled at 0.4 to 0.8 V. The diode node has too little
+   gain for the switch to snap, and the 4/1 pull-up switch could not override the amplifier at
+   VIN 1.39 V.
+2. About 0.3 uA from VOUT into a lower tap of the divider, from the clamp's diode. VOUT chopped at
+   the release, 0 to 0.3 V and back every 8 us, because the feedback needs VOUT near its level
+   and the load's drop on VIN comes first.
+3. ``enb``, the inverse of ``en`` made by a PMOS onto an rhigh, gating a PMOS across the top two
+   segments, a 16/0.5 pull-up switch and a gate capacitor on ``en``. It snapped at the cut-off,
+   but at the release VOUT crossed half its level three to four times: the switch and the
+   hysteresis share ``en``, so the switch let go of the pass gate before ``enb`` had fallen.
+4. As 3, with the switch gated by ``en2``, the inverse of ``enb``. The switch now moves only
+   after the hysteresis, both ways. This is the design.
+
+The divider is 11/20 of VIN before the release and 11/18 after it, so the monitor releases at
+about 1.45 V and cuts off at about 1.35 V at the pin. The 0.25 pF gate capacitor on ``en`` is the
+deglitch. ``en``, ``enb`` and ``en2`` each rest on an rhigh toward a low rail, and the switch's
+gate rail ``enlo`` sits two PMOS diodes under VIN, so without IBIAS the switch sees 1.7 to 2.0 V
+between gate and source at VIN 3.6 V, not all of VIN (design review, finding 17; a copy of the
+``no_bias`` deck, schematic, every corner). Three diodes gave 2.7 to 3.2 V and were not kept.
+
+The snap of the monitor made the bench's transient stop with "timestep too small" at the cut-off
+or the release on the extracted core at some corners. A 1 nF decoupling capacitor at the pin and
+a 0.2 us step limit over a shorter ramp (1.55 to 1.25 V at 0.3 V/ms each way) were needed; a
+1 us step, 100 pF at the pin, a higher ``itl4`` and no capacitor each still failed at typical or
+slow_cold (runs of the generated deck by hand).
+
+Bias and reference in the start-up benches
+------------------------------------------
+
+The ``startup``, ``late_inputs`` and ``soa`` benches fed IBIAS from an ideal 2 uA source and
+held REF at 0.8 V from the start. The IBIAS pin needs 0.8 to 1.0 V, so while VIN passed 0.5 to
+0.9 V the bench held the pin above VIN, which no reference on the same cell can do (design
+review, finding 19).
+
+These benches now model the chip's reference. REF follows VIN less 0.3 V and reaches 0.8 V at
+VIN 1.1 V. IBIAS comes through a 10/4 hv PMOS mirror from VIN whose reference side is a 2 uA
+bench source, so the pin gets current only once VIN gives the mirror its headroom: 1.39 to
+1.94 uA at VIN 1.0 V, 1.97 to 1.99 uA at 1.2 V and 2.003 to 2.009 uA from 2.5 to 3.55 V (DC
+sweeps of a copy of the deck run by hand, extracted core, before the class-AB change). The third
+run of ``late_inputs`` keeps an ideal 2 uA from another domain present before VIN, with REF
+50 us after VIN. With these sources the start-up figures moved by less than 1 mV. The bump of a
+1 ms ramp became smaller but stayed: VOUT reached 0.49 V at typical, 0.81 V at slow_cold and
+0.34 V at fast_hot while VIN passed about 0.58 to 0.98 V, against 0.86, 0.96 and 0.72 V with the
+ideal source (``vout_before_release_1ms``, ``signoff sim signoff/sieldo.toml startup
+late_inputs``, every corner, extracted core, before the class-AB change). The output-side sink
+still pulls the pass gate down before the mirror to VIN works, so the amplifier's IBIAS line must
+be held low until the monitor releases.
+
+``psr`` and ``noise`` now print a failing figure (``psr_10k_db = 0``, ``vout_noise_uvrms =
+1e6``) beside the measured one when VOUT at their operating point is more than 2% from 1.2 V.
+A copy of each deck with REF at 0.75 V (VOUT 1.125 V, run by hand) printed both lines.
+
+Phase margin at light loads and with decoupling on VOUT
+-------------------------------------------------------
+
+``stability_light`` takes the margin at 0.1 and 1 mA, where the pass device moves from weak to
+strong inversion, in a deck of its own. It shares the wiring test of the ``stability`` deck, and
+it is kept apart so that the planted Cc fault, which reruns ``stability``, runs only the two
+locked loads. The light loads read at least 65.6 and 55.8 deg (slow_cold, extracted, commit
+5cf864a).
+
+``stability_cload`` adds 0.3, 1 and 3 nF on VOUT through 1 ohm, as a core's own decoupling
+would. Before the class-AB change (extracted core, every corner and VIN end) 10 mA kept at least
+52.2 deg up to 3 nF, but at a true 0 mA the margin fell to 37.4 deg with 0.3 nF and 25.1 deg with
+1 nF; a copy of the deck gave 48.9 deg with 0.1 nF and 41.8 deg with 0.2 nF, worst at fast_hot,
+VIN 3.6 V. At no load the pass device's gm is only about 0.7 mS, so the VOUT pole falls under the
+crossover once nanofarads are added. The return ratio puts the needed change at 21 to 28 dB less
+loop gain at no load: Cc near 156 pF (about eight times the amplifier's area), a tail near
+0.3 uA (which would take the undershoot far over its limit), or about 1 mA of standing bleed
+(against the 100 uA quiescent limit). The aim of 1 nF is therefore out of reach with this
+compensation, and the datasheet states 0.1 nF.
+
+Drawing the class-AB drive and the monitor
+------------------------------------------
+
+The new devices sit right of the monitor pair, where channel C already carries ``qd``, VOUT,
+``gate`` and ``en``: the comparison row (``xce``, ``xad``, ``xao``), the sense copy in its own
+VOUT well, the boost row on VIN and the monitor's PMOS row, with the three 800 um rhigh strings
+of the switch's rails in a column on the right. The IBIAS mirror of the comparison joins the
+end of the bias row with two more degeneration units, and the two diode pairs are drawn as
+two-finger stacks whose middle column is the node between them. The block grew from 12,495 to
+17,605 um2.
+
+Three slips were met while drawing. The clamp pair at L = 1 um narrowed its cell, so the REF
+riser of the clamp landed on the ``fb`` bar over the input pair and LVS reported REF and ``fb``
+shorted; the cell now starts 3.6 um right of the replica, which also keeps its VOUT riser clear
+of the ``vcas`` stack. The drain of ``xi2`` first ran on metal 2 past its own gate contact and
+joined ``en2`` to ``enb``; it now rises on metal 3. Vias onto guard rings beside a column left
+metal-1 notches under 0.18 um, so sources are strapped to their rings as in the rest of the
+block. ``make layout`` also reused the ``.mag`` files that Magic had saved in its work folder,
+so a changed script drew over the old cell (comp_cap kept its 65.8 um square); the work folder
+is now emptied before each run.
+
 Figures of the selector bench
 -----------------------------
 
@@ -337,6 +560,38 @@ which has not been looked into yet. The list comes from ``make soa`` (schematic,
 committed with the pull-up switch. 194 warnings with values beyond the 3.6 V supply came from
 Newton iterations and were dropped.
 
+Since the real bias sources, the ``soa`` bench runs three cases as separate analyses, each with
+IBIAS through the mirror from VIN, and ``benches/soa_list.py`` lists each case apart by the mark
+that the deck prints before it: ``regulation`` (0.1 mA, a 10 mA step and back), ``ibias_zero``
+(no load, 90 us) and ``ibias_late`` (IBIAS from 50 us, no load, to 150 us). The run below is
+``make soa`` at fast_hot on the extracted core, commit acae32f, before the class-AB drive and the
+switch's clamped gate; the extraction renumbers devices, so they are named as in the schematic,
+matched by their nets, with the fingers merged. ``xmib`` and ``xmset`` are the bench's mirror.
+
+=================  =============  ======================================  ======================================
+Device             regulation     ibias_zero                              ibias_late
+=================  =============  ======================================  ======================================
+xpass xp1 to xp15  Vdb 2.51       Vds 3.57, Vgd -3.57, Vdb 3.57           Vds 3.58, Vgd -3.57, Vdb 3.58
+xm4                Vdb 3.30       Vds -3.41, Vgs -3.11, Vdb 3.60          Vds -3.43, Vgs -3.17, Vdb 3.60
+xm3                Vdb 2.97       Vds 3.18, Vgd -3.02, Vdb 3.52           Vds 3.39, Vgd -3.03, Vdb 3.51
+xmb1               Vsb 2.96       Vds -3.48, Vgs -3.35                    Vds -3.46, Vgs -3.34
+xmp2               Vdb 2.20       Vds 3.11                                Vds 3.17
+xmu                none           Vgs 3.28                                Vgs 3.28
+xcp2               none           Vds -3.28                               Vds -3.28
+xc1                Vdb 2.81       Vdb 3.14                                Vdb 3.14
+xc2                Vdb 3.54       none                                    Vdb 3.54
+=================  =============  ======================================  ======================================
+
+In regulation only drain and source junctions exceed 1.6 V, as before. With IBIAS at zero, and
+in ``ibias_late`` until IBIAS flows, the pull-up switch held the pass gate at VIN with its gate at
+VSS, so all fifteen pass instances stood off 3.57 V between drain and source and between gate and
+drain, and the cascodes, ``xmb1``, ``xmp2``, ``xcp2`` and the switch's own gate exceeded 3.0 V.
+The switch's gate now rests two PMOS diodes under VIN (1.71 to 2.00 V between gate and source at
+VIN 3.6 V, schematic, every corner), and ``xcp2``'s drain with it; the pass device held off with
+VIN across it is the written exception, because it must stand off the cell while VOUT is held
+low. ``make soa`` has not been run again on the committed circuit, so the other devices' states
+without IBIAS are on the pending list.
+
 Model bench
 -----------
 
@@ -385,3 +640,9 @@ This is not mended. Holding the cascode sinks off until the monitor releases, or
 wins from VIN 0.6 V, would remove the bump. Both change the drawn amplifier, so the mismatch
 listing and every extracted figure would have to be made again. The bump is on the pending list
 and in the datasheet.
+
+With the switch gated by ``en2`` and widened to 16/0.5, and IBIAS and REF from the modelled
+reference, the bump is gone: the highest VOUT while VIN is under 1.4 V during the 1 ms ramp is
+19 uV at typical, 12 uV at slow_cold and 0.15 mV at fast_hot (``vout_before_release_1ms``, CI run
+of commit 523ad97, extracted core). The amplifier's IBIAS line is still live before the release;
+holding it low, as the plan asks for the power-down mode, is no longer needed for this bump.

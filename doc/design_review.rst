@@ -165,3 +165,70 @@ vdd=1.6``). Extracted figures come from the whole run named in the README.
 sieldo has no clocked or synthesised logic, because the TRIM inverters and the selector switches
 are transistors inside trim_divider that the ``trim`` bench runs through every code, so no
 OpenROAD flow, Icarus reset test or logic fault applies.
+
+Findings of the review of the drawn core and of revision 3
+-----------------------------------------------------------
+
+Findings 17 to 22 come from the review of the drawn core, the model and the datasheet, and 23 and
+27 from the review of revision 3 that concern the class-AB drive and the CI budget. Figures are
+from the whole run on commit 523ad97 in CI (``.ci/run`` on a clean clone) (``signoff run signoff/sieldo.toml``, extracted core) unless
+the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 10 26 16 14
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+     - Figure now
+   * - 17
+     - IBIAS missing at fast_hot, VIN 3.6 V: the pull-up switch's gate rests at VSS, so it sees 3.6 V, and the pass device, the cascodes and ``xcp2`` stand off VIN.
+     - serious for lifetime
+     - The switch's gate rests on ``enlo``, two PMOS diodes under VIN; the ``soa`` bench runs IBIAS at zero and 50 us late, and its listing names the case of each warning. The pass device held off with VIN across it is the written exception.
+     - ``soa`` at fast_hot (``make soa``); a copy of ``no_bias``
+     - switch gate to source 1.71 to 2.00 V without IBIAS at VIN 3.6 V (schematic, every corner); the cascodes, ``xmb1``, ``xmp2`` and ``xcp2`` still stand off 3.1 to 3.5 V without IBIAS (``make soa`` before this change), on the pending list
+   * - 18
+     - The monitor has no hysteresis, so a cell with a few ohms inside makes VOUT chop or slide while VIN sits at the threshold.
+     - serious
+     - ``enb`` shorts two of the divider's upper segments once released (11/20 to 11/18), the switch follows ``enb`` through ``en2``, and 0.25 pF on ``en`` deglitches it.
+     - ``brownout``: crossings each way, passages at most 20 us
+     - one crossing each way, falls of 0.15 to 0.30 us and rises of 1.31 to 1.41 us, cut-off at 1.34 to 1.36 V and release at 1.44 to 1.45 V at the pin (slow_cold and fast_hot, extracted); at typical the extracted transient stops with timestep too small at the release, on the pending list; every corner met on the schematic
+   * - 19
+     - Benches feed IBIAS from an ideal source that works at VIN = 0 and hold REF at 0.8 V from the start.
+     - serious for verification
+     - ``startup``, ``late_inputs`` and ``soa`` feed IBIAS through an hv PMOS mirror from VIN and raise REF with VIN; ``late_inputs`` keeps a run with IBIAS present before VIN.
+     - ``startup``, ``late_inputs``, ``soa``
+     - start-up peaks 1.2147 V (10 us) and 1.2023 V (1 ms); the slow-ramp bump is smaller (0.34 to 0.81 V before this change) but still there, on the pending list
+   * - 20
+     - A step from 10 to 0.1 mA rises by 158 mV at fast_hot, with no row.
+     - serious against the project's aim
+     - The class-AB pull-up, and the project row ``step_down_overshoot``.
+     - ``load_step``
+     - 106.9 mV at fast_hot (90.9 typical, 93.7 slow_cold)
+   * - 21
+     - ``psr`` and ``noise`` pass a wrong operating point; no margin between 0.1 and 1 mA; ``amp_headroom`` only at the three corners.
+     - minor
+     - Both decks print a failing figure when VOUT is more than 2% from 1.2 V; ``stability_light`` takes 0.1 and 1 mA under project rows.
+     - ``psr``, ``noise``, ``stability_light``
+     - a scratch copy with REF at 0.75 V printed ``psr_10k_db = 0`` and ``vout_noise_uvrms = 1e6``; at least 65.6 deg at 0.1 mA and 55.8 deg at 1 mA; ``amp_headroom`` at the crossings not run, on the pending list
+   * - 22
+     - Listings from uncommitted code, no stated VOUT capacitance, sinks' units not interdigitated, the pair placed for the planted fault.
+     - minor, serious for integration
+     - ``stability_cload`` with 0.3, 1 and 3 nF on VOUT through 1 ohm; the datasheet states the limit.
+     - ``stability_cload``
+     - 45 deg at a true 0 mA up to about 0.1 nF (48.9 deg at 0.1 nF, 25.1 deg at 1 nF, before this change); the listings, the interdigitation and the pair's place are on the pending list
+   * - 23
+     - A class-AB pull-up fed from the clamp conducts at balance and offsets the loop by 5% or more.
+     - fatal as first written
+     - The pull-up works from a dead zone: a 4/3 copy of the clamp's small side against 2 uA from IBIAS, and a second dead zone of 0.25 uA at ``pu``.
+     - ``trimmed``, ``vout_error_mismatch``, ``stability``, ``load_step``
+     - ``vout_error`` 0.442%, ``vout_error_mismatch`` 0.385% over 30 samples; ``pu`` within 0.1 mV of VIN at balance at every corner (schematic); 50.5 deg at 10 mA on the schematic, 50.3 deg extracted; release 115.9 mV at fast_hot; one dip of 53 mV after the release at typical on the schematic, no second cycle
+   * - 27
+     - The CPU budget leaves no room on two cores.
+     - serious for CI
+     - Nine plateaus in ``trimmed`` (gap to the dense sweep 0.0002 percentage points), the crossed-bit fault aimed at ``regulation``, the light loads in a deck of their own, and on fewer than eight cores one configuration at a time with a worker a core.
+     - ``taskset -c 0,1 bash .ci/run`` and ``bash .ci/run`` on clean clones
+     - 1769 s in the eight-core mode on six cores, commit 523ad97; the two-core time is in the design notes
