@@ -463,6 +463,19 @@ loop gain at no load: Cc near 156 pF (about eight times the amplifier's area), a
 (against the 100 uA quiescent limit). The aim of 1 nF is therefore out of reach with this
 compensation, and the datasheet states 0.1 nF.
 
+Noise with a longer mirror
+--------------------------
+
+The mirror to VIN sets most of the output noise that is left. A mirror of the same W/L at 1.5
+times the length (72/1.5 per side instead of 48/1) has 2.25 times the gate area, and its Vsg, and
+so the pair's headroom at VIN 1.6 V, stays nearly the same. On the schematic it lowered the noise
+at fast_hot from 66.1 to 54.4 uVrms, under the stretch aim of 60 uVrms, and 42.1 uVrms at
+slow_cold, while the margin at slow_cold, VIN 3.6 V, moved from 50.5 to 50.3 deg at 10 mA and
+from 57.2 to 56.7 deg at 0 mA (copy of the configuration with the variant's cells, run by hand,
+commit db1bec9). This is one recorded attempt. It is not in the design yet: drawing it widens the
+mirror by about 12 um and moves every PMOS of that row and their spines, and ``amp_headroom`` has
+not been run on it.
+
 Drawing the class-AB drive and the monitor
 ------------------------------------------
 
