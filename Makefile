@@ -69,7 +69,7 @@ signoff: setup layout
 	  code=$$(cat build/signoff-$$name.rc 2>/dev/null || echo "no code"); \
 	  [ "$$code" = 0 ] || { echo "signoff run $$config exited with $$code"; status=1; }; \
 	done; \
-	$(MAKE) --no-print-directory pending; exit $$status
+	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
 # list the devices over their rating at fast_hot with the kit's SWSOA switch on
 soa:

@@ -286,8 +286,14 @@ for 4,008 instead of 10,693 ngspice CPU seconds (``signoff sim signoff/sieldo.to
 A clean clone of commit 523ad97, with an empty HOME and CI=true, took 1769 s (29.5 minutes) as
 ``SIGNOFF_JOBS=9 SIGNOFF_TOGETHER=yes taskset -c 2-7 bash .ci/run``, that is in the eight-core
 mode on six cores while the two-core run below held the other two, so on eight free cores it can
-only be shorter. ``taskset -c 0,1 bash .ci/run`` on another clean clone of the same commit is
-recorded in the next paragraph. An earlier two-core run of commit b6d13d6, which still ran the four configurations side
+only be shorter. ``taskset -c 0,1 bash .ci/run`` on another clean clone of the same commit was
+spoiled and gives no two-core time: for its first hour a second ``signoff run`` of the whole
+circuit shared cores 0 and 1. It had been started in the working tree by ``make -n signoff``,
+because the recipe's last line called ``$(MAKE)``, and make runs such a line, and so the whole
+recipe, even under ``-n``. The recipe now prints the pending list itself. The spoiled run had done
+45 of the 66 ``trimmed`` runs after 62 minutes, at 57% of the two cores. A clean two-core time
+was not measured in this change; from the budget below, about 9,400 CPU seconds, 78 minutes plus
+the serial steps are expected, which is an estimate and not a measurement. An earlier two-core run of commit b6d13d6, which still ran the four configurations side
 by side with nine workers each, stopped after 91 minutes: one ``stability`` run at typical, six
 CPU minutes, was stretched past signoff's 30-minute time-out by the load. ``make signoff`` now
 runs one configuration at a time with a worker a core on fewer than eight cores.

@@ -231,4 +231,4 @@ the row names another run.
      - serious for CI
      - Nine plateaus in ``trimmed`` (gap to the dense sweep 0.0002 percentage points), the crossed-bit fault aimed at ``regulation``, the light loads in a deck of their own, and on fewer than eight cores one configuration at a time with a worker a core.
      - ``taskset -c 0,1 bash .ci/run`` and ``bash .ci/run`` on clean clones
-     - 1769 s in the eight-core mode on six cores, commit 523ad97; the two-core time is in the design notes
+     - 1769 s in the eight-core mode on six cores, commit 523ad97; no clean two-core time yet (design notes), estimated at about 80 minutes; the power-down mode and the drawn macro do not fit as estimated
