@@ -286,8 +286,8 @@ for 4,008 instead of 10,693 ngspice CPU seconds (``signoff sim signoff/sieldo.to
 A clean clone of commit 523ad97, with an empty HOME and CI=true, took 1769 s (29.5 minutes) as
 ``SIGNOFF_JOBS=9 SIGNOFF_TOGETHER=yes taskset -c 2-7 bash .ci/run``, that is in the eight-core
 mode on six cores while the two-core run below held the other two, so on eight free cores it can
-only be shorter. ``taskset -c 0,1 bash .ci/run`` on another clean clone of the same commit was
-spoiled and gives no two-core time: for its first hour a second ``signoff run`` of the whole
+only be shorter. The same command on a clean clone of commit 281fb81 took 1883 s, exit code 0.
+``taskset -c 0,1 bash .ci/run`` on another clean clone of commit 523ad97 was spoiled and gives no two-core time: for its first hour a second ``signoff run`` of the whole
 circuit shared cores 0 and 1. It had been started in the working tree by ``make -n signoff``,
 because the recipe's last line called ``$(MAKE)``, and make runs such a line, and so the whole
 recipe, even under ``-n``. The recipe now prints the pending list itself. The spoiled run had done
