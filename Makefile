@@ -125,7 +125,8 @@ trimmed_dense: layout
 	@mkdir -p build; rm -rf build/trimmed_dense
 	TRIMMED_SWEEP=dense signoff sim signoff/sieldo.toml trimmed --samples 30 -j $(DENSE_JOBS) \
 	  --out build/trimmed_dense > build/trimmed_dense.log 2>&1 || { tail -n 5 build/trimmed_dense.log; exit 1; }
-	$(PYTHON) benches/sweep_density.py build/trimmed_dense/spec/trimmed | tee build/trimmed_dense.txt
+	@$(PYTHON) benches/sweep_density.py build/trimmed_dense/spec/trimmed > build/trimmed_dense.txt; \
+	  status=$$?; cat build/trimmed_dense.txt; exit $$status
 
 # the datasheet's typical curves from their own runs at typical, written to doc/plot_*.png
 plots: layout
