@@ -33,9 +33,9 @@ def compare(points, subset):
 
 
 def run_folders(folder):
-    runs = sorted(path.parent for path in Path(folder).glob("*/run2.log"))
+    runs = sorted(path.parent for path in Path(folder).glob("*/trimmed.log"))
     if not runs:
-        raise BenchError(f"no run2.log under {folder}")
+        raise BenchError(f"no trimmed.log under {folder}")
     return runs
 
 
@@ -47,7 +47,7 @@ def main(argv):
     worst_gap = 0.0
     for run in run_folders(argv[1]):
         print(f"reading {run.name}", file=sys.stderr, flush=True)
-        points = plateau_values((run / "run2.log").read_text(errors="replace"), schedule)
+        points = plateau_values((run / "trimmed.log").read_text(errors="replace"), schedule)
         dense, signoff = compare(points, trimmed.sweep_schedule("signoff"))
         gap = dense[0] - signoff[0]
         worst_gap = max(worst_gap, gap)

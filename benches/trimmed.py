@@ -11,13 +11,12 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from model.trim import MEASURED_CODE, pick_code  # noqa: E402
+from model.trim import FIRST_CODE, LAST_CODE, MEASURED_CODE, UNITS_BELOW_TAP0, pick_code  # noqa: E402
 
 TARGET_VOLTS = 1.2
 TRIM_TEMP = 25.0
 TRIM_VIN = 2.5
 TRIM_LOAD = 1e-3
-REPEAT_LIMIT = 1e-6
 SETTLE_LIMIT = 20e-6
 
 SWEEP_VIN = [round(1.6 + 0.1 * step, 1) for step in range(21)]
@@ -28,18 +27,22 @@ FIXED_LOAD = (0.0, 1e-3, 10e-3)
 # The sign-off sweep holds the corners and the middle of the VIN and load ranges. The dense sweep
 # (TRIMMED_SWEEP=dense, make trimmed_dense) walks every 0.1 V and 0.5 mA and shows where the worst
 # point lies; the design notes give how far the two worst points lie apart.
+# The walk starts at the start-up's own point, 2.5 V and 1 mA, which is measured at the end of the
+# start-up without a move.
 SIGNOFF_POINTS = [
-    (2.5, 0.0), (1.6, 0.0), (1.6, 1e-3), (1.6, 10e-3), (2.5, 10e-3),
-    (3.6, 10e-3), (3.6, 1e-3), (3.6, 0.0), (2.5, 1e-3),
+    (2.5, 1e-3), (2.5, 0.0), (1.6, 0.0), (1.6, 1e-3), (1.6, 10e-3), (2.5, 10e-3),
+    (3.6, 10e-3), (3.6, 1e-3), (3.6, 0.0),
 ]
 SWEEPS = ("signoff", "dense")
 
 # Hold every sweep point as a plateau of one transient instead of a DC sweep. The whole circuit's
 # operating point needs minutes of source stepping, and DC continuation stopped 40 uV short of it.
 # VIN follows this schedule at every corner, so the corner's vdd is not used.
+# VOUT is within 0.3 uV of its 100 us level 20 us after the start-up ramp. Between plateaus VIN
+# moves at 0.4 V/us and the load at 2 mA/us.
 START_RAMP = 20e-6
-START_END = 100e-6
-EDGE = 1e-6
+START_END = 40e-6
+EDGE = 0.25e-6
 HOLD = 6e-6
 # The sign-off sweep reaches its no-load points by steps of 1 mA, after which VOUT still moved by
 # 21 uV on one mismatch sample after 6 us, so those plateaus are held twice as long.
@@ -101,6 +104,10 @@ def waveforms(schedule, no_load_hold=HOLD):
 
     # ramp at a fixed slew between plateaus
     for next_vin, next_load in schedule:
+        # a point equal to the one before, or to the start-up's, is measured where it stands
+        if (next_vin, next_load) == (vin, load):
+            ends.append(now)
+            continue
         steps = max(abs(next_vin - vin) / VIN_STEP, abs(next_load - load) / LOAD_STEP, 1.0)
         vin_corners.append((now, vin))
         load_corners.append((now, load))
@@ -153,8 +160,13 @@ def netlist(header, cells, top, schedule, include_top, vcore, no_load_hold=HOLD)
     return "\n".join(lines)
 
 
+def trim_levels(code, vcore):
+    """TRIM0 to TRIM4 levels of a code."""
+    return [vcore if (code >> bit) & 1 else 0.0 for bit in range(5)]
+
+
 def trim_settle_lines():
-    # Take V16 from the last time point, because meas rounds to 7 digits and the repeat check needs 1 uV.
+    # Take V16 from the last time point, because meas rounds to 7 digits.
     return [
         f"option temp={TRIM_TEMP:g}",
         f"tran {TIME_STEP} {START_END:.9g}",
@@ -164,23 +176,54 @@ def trim_settle_lines():
     ]
 
 
-def trim_levels(code, vcore):
-    """TRIM0 to TRIM4 levels of a code."""
-    return [vcore if (code >> bit) & 1 else 0.0 for bit in range(5)]
+def pick_lines(vcore, target=TARGET_VOLTS):
+    """ngspice lines that pick the code from v16_final and set the TRIM sources to it.
+
+    They take the code whose predicted output, V16 (UNITS - 16) / (UNITS - k), lies nearest the
+    target, the lower one on a tie, as model/trim.pick_code does; the bench checks the two agree.
+    The predicted output rises with k, so the nearest code is one of the two around the ideal one.
+    """
+    scale = UNITS_BELOW_TAP0 - MEASURED_CODE
+    return [
+        f"let ideal_code = {UNITS_BELOW_TAP0} - v16_final * {scale} / {target:.9g}",
+        "let low_code = floor(ideal_code)",
+        f"if low_code < {FIRST_CODE}",
+        f"  let low_code = {FIRST_CODE}",
+        "end",
+        f"if low_code > {LAST_CODE - 1}",
+        f"  let low_code = {LAST_CODE - 1}",
+        "end",
+        f"let low_error = abs(v16_final * {scale} / ({UNITS_BELOW_TAP0} - low_code) - {target:.9g})",
+        f"let high_error = abs(v16_final * {scale} / ({UNITS_BELOW_TAP0} - low_code - 1) - {target:.9g})",
+        "let picked_code = low_code",
+        "if high_error < low_error",
+        "  let picked_code = low_code + 1",
+        "end",
+        "print picked_code",
+        # TRIM0 is the lowest bit
+        "let code_rest = picked_code",
+        *[line for bit in range(5) for line in (
+            f"let trim_level = (code_rest - 2 * floor(code_rest / 2)) * {vcore:.9g}",
+            f"alter vtrim{bit} dc = trim_level",
+            "let code_rest = floor(code_rest / 2)",
+        )],
+    ]
 
 
-def control_trim():
-    return "\n".join([".control", "set numdgt=12", "save v(vout)", *trim_settle_lines(), ".endc", ".end", ""])
+def control(vcore, temp, schedule, no_load_hold=HOLD):
+    """One ngspice run: code 16 at 25 C, the code picked from it, then the sweep at the run's temperature.
 
-
-def control_sweep(code, vcore, temp, schedule, no_load_hold=HOLD):
+    Both analyses run in one process, so the sweep sees the mismatch draw that was trimmed.
+    """
     _, _, ends = waveforms(schedule, no_load_hold)
-    lines = [".control", "set numdgt=12", "save v(vout)", *trim_settle_lines()]
+    lines = [".control", "set numdgt=12", "save v(vout)"]
+
+    # code 16 at 25 C
+    lines += trim_settle_lines()
 
     # apply the picked code and the run's temperature
+    lines += pick_lines(vcore)
     lines.append(f"option temp={temp:g}")
-    for bit, level in enumerate(trim_levels(code, vcore)):
-        lines.append(f"alter vtrim{bit} dc = {level:.9g}")
     lines.append(f"tran {TIME_STEP} {ends[-1]:.9g}")
 
     # measure every plateau and its settling
@@ -241,12 +284,15 @@ def check_settled(pairs, limit=SETTLE_LIMIT):
     return worst
 
 
-def check_repeat(first, again, limit=REPEAT_LIMIT):
-    delta = abs(again - first)
-    if delta > limit:
-        raise BenchError(f"code 16 at 25 C reads {again:.9f} V in run 2 against {first:.9f} V in run 1 "
-                         f"({delta * 1e6:.2f} uV apart, limit {limit * 1e6:.0f} uV), so the mismatch draw changed")
-    return delta
+def check_code(printed, v16):
+    """The code that the ngspice lines applied, against the trim procedure's pick from the same V16."""
+    if printed != round(printed):
+        raise BenchError(f"ngspice picked a code that is no whole number: {printed!r}")
+    result = pick_code(v16)
+    if int(round(printed)) != result.code:
+        raise BenchError(f"ngspice applied code {int(round(printed))}, the trim procedure picks code {result.code} "
+                         f"from V16 {v16:.9f} V")
+    return result
 
 
 def worst_point(points, target=TARGET_VOLTS):
@@ -325,41 +371,31 @@ def main():
     print(f"{kind} sweep of {len(schedule)} plateaus", flush=True)
     circuit = netlist(header, cells, top, schedule, include_top, vcore, NO_LOAD_HOLD[kind])
 
-    # run 1: code 16 at 25 C, 2.5 V, 1 mA
-    print(f"run 1: code {MEASURED_CODE} at {TRIM_TEMP:g} C, {TRIM_VIN} V, {TRIM_LOAD * 1e3:g} mA", flush=True)
-    text = run_ngspice(circuit + control_trim(), folder, "run1")
-    temps = check_log(text, [TRIM_TEMP])
-    print(f"run 1: analysis at {temps[0]:g} C", flush=True)
-    values = parse_values(text, ["v16_final", "v16_before"])
+    # code 16 at 25 C, 2.5 V, 1 mA, the code picked from it, then the sweep at the run's temperature
+    print(f"code {MEASURED_CODE} at {TRIM_TEMP:g} C, {TRIM_VIN} V, {TRIM_LOAD * 1e3:g} mA, then the picked code over "
+          f"{len(schedule)} plateaus at {temp:g} C", flush=True)
+    text = run_ngspice(circuit + control(vcore, temp, schedule, NO_LOAD_HOLD[kind]), folder, "trimmed")
+    temps = check_log(text, [TRIM_TEMP, temp])
+    print(f"analyses at {temps[0]:g} C and {temps[1]:g} C", flush=True)
+    values = parse_values(text, ["v16_final", "v16_before", "picked_code"])
     check_settled([(values["v16_final"], values["v16_before"])])
     v16 = values["v16_final"]
-
-    # pick the code
-    result = pick_code(v16)
+    result = check_code(values["picked_code"], v16)
     print(result.message, flush=True)
     if result.clamped:
         print(f"note: {result.message}", flush=True)
 
-    # run 2: the same measurement again, then the sweep at the run's temperature
-    print(f"run 2: code {MEASURED_CODE} again at {TRIM_TEMP:g} C, then code {result.code} over "
-          f"{len(schedule)} plateaus at {temp:g} C", flush=True)
-    text = run_ngspice(circuit + control_sweep(result.code, vcore, temp, schedule, NO_LOAD_HOLD[kind]), folder, "run2")
-    temps = check_log(text, [TRIM_TEMP, temp])
-    print(f"run 2: analyses at {temps[0]:g} C and {temps[1]:g} C", flush=True)
     names = [f"{kind}_{index:03d}" for index in range(len(schedule)) for kind in ("sweep", "before")]
-    delta = check_repeat(v16, parse_values(text, ["v16_final"])["v16_final"])
-    print(f"run 2: code 16 repeats within {delta * 1e6:.3f} uV", flush=True)
     sweep = parse_values(text, names)
     settled = check_settled([(sweep[f"sweep_{index:03d}"], sweep[f"before_{index:03d}"])
                              for index in range(len(schedule))])
-    print(f"run 2: every plateau settled within {settled * 1e6:.1f} uV", flush=True)
+    print(f"every plateau settled within {settled * 1e6:.1f} uV", flush=True)
     points = [(vin, load, sweep[f"sweep_{index:03d}"]) for index, (vin, load) in enumerate(schedule)]
     error, worst_vin, worst_load = worst_point(points)
 
     # figures
     print(f"trim_code = {result.code}")
     print(f"v16 = {v16:.9f}")
-    print(f"v16_repeat_uv = {delta * 1e6:.3f}")
     print(f"vout_error_pct = {error:.5f}")
     print(f"worst_vin = {worst_vin:.2f}")
     print(f"worst_load_ma = {worst_load * 1e3:.2f}")

@@ -68,7 +68,7 @@ def test_garbled_value_fails():
 
 def test_folder_without_runs_fails(tmp_path):
     print("checking an empty folder")
-    with pytest.raises(BenchError, match="no run2.log"):
+    with pytest.raises(BenchError, match="no trimmed.log"):
         sweep_density.main(["sweep_density.py", str(tmp_path)])
 
 
@@ -81,7 +81,7 @@ def test_whole_folder_known_answer(tmp_path, capsys):
     second[DENSE.index((1.6, 0.0))] = 1.2030
     for name, levels in (("typical_temp_85", first), ("typical_temp_85_sample_1", second)):
         (tmp_path / name).mkdir()
-        (tmp_path / name / "run2.log").write_text(log_of(levels))
+        (tmp_path / name / "trimmed.log").write_text(log_of(levels))
     assert sweep_density.main(["sweep_density.py", str(tmp_path)]) == 1
     out = capsys.readouterr().out
     assert "largest gap 0.0500 percentage points, over 0.01 pp" in out

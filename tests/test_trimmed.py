@@ -2,6 +2,7 @@
 
 import importlib.util
 import math
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -22,8 +23,8 @@ SHORT_NAMES = ["sweep_000", "before_000", "sweep_001", "before_001", "sweep_002"
 # parsing
 
 def test_parse_reads_print_lines_and_skips_meas_lines():
-    print("parsing run2_short.log")
-    values = trimmed.parse_values((CASES / "run2_short.log").read_text(), SHORT_NAMES + ["v16_final"])
+    print("parsing trimmed_short.log")
+    values = trimmed.parse_values((CASES / "trimmed_short.log").read_text(), SHORT_NAMES + ["v16_final"])
     assert values["v16_final"] == 1.200914009809
     assert values["sweep_000"] == 1.20391
     assert values["before_000"] == 1.203909
@@ -33,7 +34,7 @@ def test_parse_reads_print_lines_and_skips_meas_lines():
 def test_parse_fails_on_a_missing_name():
     print("parsing with a name that is not printed")
     with pytest.raises(BenchError, match="missing.*sweep_003"):
-        trimmed.parse_values((CASES / "run2_short.log").read_text(), SHORT_NAMES + ["sweep_003"])
+        trimmed.parse_values((CASES / "trimmed_short.log").read_text(), SHORT_NAMES + ["sweep_003"])
 
 
 def test_parse_fails_on_empty_output():
@@ -59,21 +60,21 @@ def test_parse_fails_on_a_garbled_value(value):
 # log checks
 
 def test_log_gives_the_temperature_of_each_analysis():
-    print("reading the analysis temperatures of run2_short.log")
-    temps = trimmed.check_log((CASES / "run2_short.log").read_text(), [25.0, -20.0])
+    print("reading the analysis temperatures of trimmed_short.log")
+    temps = trimmed.check_log((CASES / "trimmed_short.log").read_text(), [25.0, -20.0])
     assert temps == [25.0, -20.0]
 
 
 @pytest.mark.parametrize("expected", [[-20.0, 25.0], [25.0], [25.0, -20.0, 85.0], [25.0, 85.0]])
 def test_log_fails_on_other_temperatures(expected):
-    print(f"expecting {expected} C from run2_short.log")
+    print(f"expecting {expected} C from trimmed_short.log")
     with pytest.raises(BenchError, match="analyses ran at"):
-        trimmed.check_log((CASES / "run2_short.log").read_text(), expected)
+        trimmed.check_log((CASES / "trimmed_short.log").read_text(), expected)
 
 
 @pytest.mark.parametrize("case, message", [
-    ("run2_timestep.log", "Timestep too small"),
-    ("run2_meas_failed.log", "Error: measure"),
+    ("trimmed_timestep.log", "Timestep too small"),
+    ("trimmed_meas_failed.log", "Error: measure"),
 ])
 def test_log_fails_on_an_ngspice_error(case, message):
     print(f"checking {case}")
@@ -122,7 +123,7 @@ def test_worst_point_fails_on_bad_input(points):
         trimmed.worst_point(points)
 
 
-# settling and repeat checks
+# settling checks
 
 @pytest.mark.parametrize("pairs", [
     [(1.2, 1.2000015), (1.2, 1.2000050)],
@@ -149,16 +150,64 @@ def test_settled_fails_without_plateaus():
         trimmed.check_settled([])
 
 
-def test_repeat_within_a_microvolt_passes():
-    print("checking a repeat 0.5 uV apart")
-    assert trimmed.check_repeat(1.2009140, 1.2009145) == pytest.approx(0.5e-6, abs=1e-12)
+# the code applied in ngspice against the trim procedure
+
+@pytest.mark.parametrize("v16, code", [(1.201247, 16), (1.1953, 18), (1.2200, 9)])
+def test_code_agrees_with_the_procedure(v16, code):
+    # 1.1953 V needs 416 - 1.1953 * 400 / 1.2 = 17.57, and code 18 lands nearer 1.2 V than 17
+    print(f"checking code {code} for V16 {v16} V")
+    assert trimmed.check_code(float(code), v16).code == code
 
 
-@pytest.mark.parametrize("first, again", [(1.2009140, 1.2009155), (1.2009155, 1.2009140)])
-def test_repeat_beyond_a_microvolt_fails_in_both_directions(first, again):
-    print(f"checking a repeat of {first} V as {again} V")
-    with pytest.raises(BenchError, match="mismatch draw changed"):
-        trimmed.check_repeat(first, again)
+@pytest.mark.parametrize("v16, printed", [(1.1953, 17.0), (1.1953, 19.0), (1.201247, 15.0)])
+def test_code_other_than_the_procedure_fails(v16, printed):
+    print(f"checking code {printed} for V16 {v16} V")
+    with pytest.raises(BenchError, match="trim procedure picks"):
+        trimmed.check_code(printed, v16)
+
+
+def test_code_that_is_no_whole_number_fails():
+    print("checking code 16.5")
+    with pytest.raises(BenchError, match="no whole number"):
+        trimmed.check_code(16.5, 1.201247)
+
+
+def pick_in_ngspice(tmp_path, v16, vcore):
+    """Run the bench's pick lines in ngspice on TRIM sources alone, return the code and the levels."""
+    lines = ["* pick lines"]
+    lines += [f"vtrim{bit} trim{bit} 0 0\nrt{bit} trim{bit} 0 1k" for bit in range(5)]
+    lines += [".control", "set numdgt=12", f"let v16_final = {v16!r}", *trimmed.pick_lines(vcore)]
+    lines += [f"print @vtrim{bit}[dc]" for bit in range(5)]
+    # one analysis, so that batch mode exits 0
+    lines.append("op")
+    lines += [".endc", ".end", ""]
+    deck = tmp_path / "pick.sp"
+    deck.write_text("\n".join(lines))
+    result = subprocess.run(["ngspice", "-b", "-n", str(deck)], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    code = trimmed.parse_values(result.stdout, ["picked_code"])["picked_code"]
+    levels = []
+    for bit in range(5):
+        match = re.search(rf"^@vtrim{bit}\[dc\] = (\S+)$", result.stdout, re.MULTILINE)
+        assert match, result.stdout
+        levels.append(float(match.group(1)))
+    return code, levels
+
+
+# V16 values at tie-free points across the range, both clamps, and each side of the 17/18 boundary
+@pytest.mark.parametrize("v16", [1.1953, 1.19527, 1.19537, 1.2012, 1.2212, 1.1400, 1.2600, 1.17, 1.23])
+def test_pick_lines_apply_the_procedure_code_in_ngspice(tmp_path, v16):
+    print(f"running the pick lines for V16 {v16} V")
+    code, levels = pick_in_ngspice(tmp_path, v16, 1.08)
+    expected = trimmed.pick_code(v16).code
+    assert code == expected
+    assert levels == [pytest.approx(level, abs=1e-12) for level in trimmed.trim_levels(expected, 1.08)]
+
+
+def test_pick_lines_clamp_at_both_ends(tmp_path):
+    print("running the pick lines for V16 far under and far over the range")
+    assert pick_in_ngspice(tmp_path, 1.0, 1.2)[0] == 31
+    assert pick_in_ngspice(tmp_path, 1.4, 1.2)[0] == 0
 
 
 # sweep schedule and deck
@@ -182,7 +231,7 @@ def test_signoff_schedule_holds_the_range_ends_inside_the_dense_grid():
     schedule = trimmed.sweep_schedule()
     assert {(vin, load) for vin in (1.6, 2.5, 3.6) for load in (0.0, 1e-3, 10e-3)} == set(schedule)
     assert set(schedule) <= set(trimmed.sweep_schedule("dense"))
-    assert schedule[-1] == (trimmed.TRIM_VIN, trimmed.TRIM_LOAD)
+    assert schedule[0] == (trimmed.TRIM_VIN, trimmed.TRIM_LOAD)
     assert all(first != second for first, second in zip(schedule, schedule[1:]))
 
 
@@ -196,27 +245,31 @@ def test_unknown_sweep_fails(monkeypatch):
 
 
 def test_waveforms_known_plateau():
-    # from 2.5 V, 1 mA to 1.6 V, 0 mA is 9 VIN steps, so 9 us of edge and 6 us of hold after 100 us
+    # from 2.5 V, 1 mA to 1.6 V, 0 mA is 9 VIN steps, so 2.25 us of edge and 6 us of hold after 40 us
     print("checking the first plateau")
     vin_corners, load_corners, ends = trimmed.waveforms([(1.6, 0.0), (1.7, 0.0)])
-    assert ends[0] == pytest.approx(115e-6, abs=1e-12)
-    assert ends[1] == pytest.approx(122e-6, abs=1e-12)
-    assert vin_corners[2:4] == [(pytest.approx(100e-6), 2.5), (pytest.approx(109e-6), 1.6)]
-    assert load_corners[2:4] == [(pytest.approx(100e-6), 1e-3), (pytest.approx(109e-6), 0.0)]
+    assert ends[0] == pytest.approx(48.25e-6, abs=1e-12)
+    assert ends[1] == pytest.approx(54.5e-6, abs=1e-12)
+    assert vin_corners[2:4] == [(pytest.approx(40e-6), 2.5), (pytest.approx(42.25e-6), 1.6)]
+    assert load_corners[2:4] == [(pytest.approx(40e-6), 1e-3), (pytest.approx(42.25e-6), 0.0)]
     times = [time_point for time_point, _ in vin_corners]
     assert all(later > earlier for earlier, later in zip(times, times[1:]))
 
 
-def test_sweep_control_sets_the_code_bits():
-    # code 12 is 01100, so TRIM3 and TRIM2 are high
-    print("checking the alter lines for code 12")
-    control = trimmed.control_sweep(12, 1.08, -20.0, [(1.6, 0.0)])
-    assert "alter vtrim0 dc = 0\n" in control
-    assert "alter vtrim1 dc = 0\n" in control
-    assert "alter vtrim2 dc = 1.08\n" in control
-    assert "alter vtrim3 dc = 1.08\n" in control
-    assert "alter vtrim4 dc = 0\n" in control
-    assert control.index("option temp=25") < control.index("option temp=-20") < control.index("alter vtrim0")
+def test_waveforms_measure_the_start_up_point_where_it_stands():
+    print("checking a schedule that starts at the start-up's point")
+    vin_corners, load_corners, ends = trimmed.waveforms([(2.5, 1e-3), (2.5, 0.0)])
+    assert ends == [pytest.approx(40e-6, abs=1e-12), pytest.approx(46.5e-6, abs=1e-12)]
+    assert vin_corners[:2] == [(0.0, 0.0), (trimmed.START_RAMP, 2.5)]
+
+
+def test_control_runs_25_C_then_the_pick_then_the_sweep():
+    print("checking the order of the control lines")
+    control = trimmed.control(1.08, -20.0, [(1.6, 0.0)])
+    assert control.index("option temp=25") < control.index("print v16_final") < control.index("print picked_code")
+    assert control.index("print picked_code") < control.index("alter vtrim0") < control.index("option temp=-20")
+    assert len(re.findall(r"^tran ", control, re.MULTILINE)) == 2
+    assert "alter vtrim4 dc = trim_level" in control
 
 
 def test_netlist_drives_code_16():
@@ -253,10 +306,10 @@ def test_bench_with_a_garbled_temperature_fails(monkeypatch, tmp_path):
 
 
 def test_no_load_plateaus_hold_longer_in_the_sign_off_sweep():
-    # from 2.5 V, 1 mA: 2 us to 0 mA and a 12 us hold, then 9 us to 1.6 V and a 12 us hold,
-    # then 2 us to 1 mA and the plain 6 us hold
+    # the start-up's point at 40 us, then 0.5 us to 0 mA and a 12 us hold, then 2.25 us to 1.6 V
+    # and a 12 us hold, then 0.5 us to 1 mA and the plain 6 us hold
     print("checking the no-load hold")
-    _, _, ends = trimmed.waveforms(trimmed.sweep_schedule()[:3], trimmed.NO_LOAD_HOLD["signoff"])
-    assert ends == [pytest.approx(value, abs=1e-12) for value in (114e-6, 135e-6, 143e-6)]
+    _, _, ends = trimmed.waveforms(trimmed.sweep_schedule()[:4], trimmed.NO_LOAD_HOLD["signoff"])
+    assert ends == [pytest.approx(value, abs=1e-12) for value in (40e-6, 52.5e-6, 66.75e-6, 73.25e-6)]
     _, _, dense_ends = trimmed.waveforms([(1.6, 0.0), (1.7, 0.0)], trimmed.NO_LOAD_HOLD["dense"])
-    assert dense_ends == [pytest.approx(115e-6, abs=1e-12), pytest.approx(122e-6, abs=1e-12)]
+    assert dense_ends == [pytest.approx(48.25e-6, abs=1e-12), pytest.approx(54.5e-6, abs=1e-12)]
