@@ -5,8 +5,9 @@ sieldo brown-out
 * The cell rises from 0 V first, so the regulating state comes from the transient and not from an
 * operating point at 2 V. benches/brownout.py takes the regulated level from the first 40 us of
 * the record, so the record starts at 200 us and the cell leaves 2.0 V at 250 us. It passes
-* 1.55 to 1.25 V, where the monitor cuts off and releases, at 0.3 V/ms each way.
-vcell cell 0 pwl(0 0 20u 2.0 250u 2.0 350u 1.55 1.35m 1.25 1.45m 1.25 2.45m 1.55 2.55m 2.0 2.7m 2.0)
+* 1.55 to 1.25 V, where the monitor cuts off and releases, at 3 V/ms each way (100 us), which is
+* still slow to a loop that settles in microseconds.
+vcell cell 0 pwl(0 0 20u 2.0 250u 2.0 350u 1.55 450u 1.25 550u 1.25 650u 1.55 750u 2.0 900u 2.0)
 rcell cell vin 5
 * 1 nF of decoupling at the pin, as every supply pin has. Without it the step of the load current
 * at cut-off stopped the transient with timestep too small at slow_cold.
@@ -36,8 +37,8 @@ save v(vin) v(vout)
 
 * step up to 0.2 us
 * With 1 us steps the cut-off stopped with timestep too small at typical and slow_cold on the
-* extracted core.
-tran 100n 2.7m 200u 0.2u
+* extracted core, and with 0.5 us steps at fast_hot on the 3 V/ms ramp.
+tran 100n 900u 200u 0.2u
 wrdata brownout.dat v(vin) v(vout)
 .endc
 .end

@@ -1,22 +1,16 @@
 trim_divider output step between adjacent codes with VOUT forced
 
-* code timing
-.param settle_time = 2u
-.param code_time = 1u
-.csparam settle_time = {settle_time}
-.csparam code_time = {code_time}
-
 * VOUT forced through a small source resistance
 vvout vout_src 0 1.2
 rvout vout_src vout 10
 
-* count codes 0 to 31 from the core supply
-* Code 0 holds while the inverters settle, and every later code holds for code_time.
-vt0 trim0_src 0 pulse(0 {vcore} {settle_time} 100n 100n {code_time - 100n} {2 * code_time})
-vt1 trim1_src 0 pulse(0 {vcore} {settle_time + code_time} 100n 100n {2 * code_time - 100n} {4 * code_time})
-vt2 trim2_src 0 pulse(0 {vcore} {settle_time + 3 * code_time} 100n 100n {4 * code_time - 100n} {8 * code_time})
-vt3 trim3_src 0 pulse(0 {vcore} {settle_time + 7 * code_time} 100n 100n {8 * code_time - 100n} {16 * code_time})
-vt4 trim4_src 0 pulse(0 {vcore} {settle_time + 15 * code_time} 100n 100n {16 * code_time - 100n} {32 * code_time})
+* TRIM pins from the core supply, set for each code below
+.csparam vcore = {vcore}
+vt0 trim0_src 0 0
+vt1 trim1_src 0 0
+vt2 trim2_src 0 0
+vt3 trim3_src 0 0
+vt4 trim4_src 0 0
 rt0 trim0_src trim0 1k
 rt1 trim1_src trim1 1k
 rt2 trim2_src trim2 1k
@@ -30,21 +24,34 @@ vtail tail 0 0.3
 xload tail fb tail 0 sg13_lv_nmos w=10u l=2u ng=2
 
 .control
-save v(fb) v(vout)
-let stop_time = settle_time + 32 * code_time
-tran 10n $&stop_time
+save v(fb)
 
-* average the last 0.5 us of every code
-linearize v(fb)
-let step = time[1] - time[0]
+* Every operating point starts with gmin stepping, because at slow_cold the direct solve runs out of
+* iterations at every code.
+option noopiter
+
+* settled fb of every code from its own operating point
+* The block is static with VOUT forced, so an operating point is the level that a long hold settles to.
 let fb_code = vector(32)
 let code = 0
 while code < 32
-  let window_end = settle_time + code * code_time
-  let last = floor(window_end / step) - 2
-  let first = last - floor(0.5u / step)
-  let window = v(fb)[first, last]
-  let fb_code[code] = mean(window)
+  let rest = code
+  let level = (rest - 2 * floor(rest / 2)) * vcore
+  alter vt0 dc = level
+  let rest = floor(rest / 2)
+  let level = (rest - 2 * floor(rest / 2)) * vcore
+  alter vt1 dc = level
+  let rest = floor(rest / 2)
+  let level = (rest - 2 * floor(rest / 2)) * vcore
+  alter vt2 dc = level
+  let rest = floor(rest / 2)
+  let level = (rest - 2 * floor(rest / 2)) * vcore
+  alter vt3 dc = level
+  let rest = floor(rest / 2)
+  let level = (rest - 2 * floor(rest / 2)) * vcore
+  alter vt4 dc = level
+  op
+  let fb_code[code] = v(fb)
   let code = code + 1
 end
 

@@ -33,7 +33,9 @@ set wr_vecnames
 save v(vin) v(vout)
 
 * settle after a 10 us ramp
-tran 20n 110u
+* Steps up to 100 ns: the peak agrees with a 20 ns limit within 0.25 mV and the settled
+* output within 1 uV at every corner. A 200 ns limit raised the peak by 0.7 mV.
+tran 20n 110u 0 100n
 wrdata startup_10us.dat v(vin) v(vout)
 meas tran vend find v(vout) at=110u
 meas tran vpeak max v(vout) from=0 to=110u
@@ -44,8 +46,9 @@ echo "vout_peak_10us = $&vpeak"
 * peak during a 1 ms ramp
 alterparam ramp = 1m
 reset
-* steps up to 1 us: the peak agrees with a 200 ns limit within 10 uV at every corner
-tran 200n 1.2m 0 1u
+* Steps up to 2 us: both figures agree with a 1 us limit within 15 uV at every corner.
+* A 5 us limit stopped with timestep too small at fast_hot.
+tran 200n 1.2m 0 2u
 wrdata startup_1ms.dat v(vin) v(vout)
 meas tran vpeak_slow max v(vout) from=0 to=1.2m
 echo "vout_peak_1ms = $&vpeak_slow"

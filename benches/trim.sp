@@ -2,14 +2,21 @@ sieldo output over the 32 trim codes
 .include cells/sieldo.spice
 
 * code timing
-.param settle_time = 60u
-.param code_time = 10u
+* Read over the last 1 us of each code, a 30 us start and 4 us codes agree with a 60 us start and
+* 10 us codes read over 4 us within 0.5 uV on every code at every corner.
+.param settle_time = 30u
+.param code_time = 4u
+.param average_time = 1u
 .csparam settle_time = {settle_time}
 .csparam code_time = {code_time}
+.csparam average_time = {average_time}
 
 * supply and inputs through their source impedances
 vin vin_src 0 pwl(0 0 20u {vdd})
 rin vin_src vin 0.5
+* 1 nF of decoupling at the pin, as every supply pin has. Without it 6 us codes stopped with
+* timestep too small at a code edge at typical.
+cpin vin 0 1n
 vref ref_src 0 0.8
 rref ref_src ref 1k
 iib vin ibias 2u
@@ -37,9 +44,11 @@ iload vout 0 pwl(0 0 20u 1m)
 .control
 save v(vout)
 let stop_time = settle_time + 31 * code_time
+* A 100 ns maximum step stopped with timestep too small at a code edge at slow_cold, with or
+* without cpin.
 tran 50n $&stop_time
 
-* average the last 4 us of every code
+* average the end of every code
 linearize v(vout)
 let step = time[1] - time[0]
 let vout_code = vector(32)
@@ -47,7 +56,7 @@ let code = 0
 while code < 32
   let window_end = settle_time + code * code_time
   let last = floor(window_end / step) - 2
-  let first = last - floor(4u / step)
+  let first = last - floor(average_time / step)
   let window = v(vout)[first, last]
   let vout_code[code] = mean(window)
   let code = code + 1

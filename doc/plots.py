@@ -283,11 +283,11 @@ def plot_load_step(label):
     vdd, folder = only_folder("load_step")
     path = folder / "load_step.dat"
     data = read_table(path, ("time", "v(vout)", "@iload[current]"))
-    require_span(data["time"], 0, 110e-6, path)
+    require_span(data["time"], 0, 54e-6, path)
     say(f"load_step: read {len(data['time'])} points from {path.relative_to(ROOT)}")
 
     # show the last settled stretch before the first step onwards
-    shown = data["time"] >= 45e-6
+    shown = data["time"] >= 25e-6
     time_us = data["time"][shown] * 1e6
     figure, (vout_axis, load_axis) = new_figure(rows=2)
     vout_axis.plot(time_us, data["v(vout)"][shown])
