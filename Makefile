@@ -45,22 +45,27 @@ test: setup
 # run every configuration whole and stop on FAIL or ERROR
 # On eight cores or more the drawn blocks' configurations run beside the whole circuit's, with
 # nine workers, so each of the whole circuit's three faults gets one worker a corner. On fewer
-# cores the configurations run one after another with a worker a core, because signoff's
-# time-out is wall time and an overloaded machine stretched a 6-minute stability run past it.
+# cores the whole circuit takes a worker a core, and the drawn blocks run one after another beside
+# it with one worker, to fill the core that their single-threaded DRC and LVS leave idle. Nine
+# workers for every configuration on two cores once stretched a 6-minute stability run past
+# signoff's wall-time limit.
 CORES := $(shell nproc 2>/dev/null || echo 2)
 FEW_CORES := $(filter 1 2 3 4 5 6 7,$(CORES))
+MAIN_CONFIG := signoff/sieldo.toml
+BLOCK_CONFIGS := $(filter-out $(MAIN_CONFIG),$(SIGNOFF_CONFIGS))
 SIGNOFF_JOBS ?= $(if $(FEW_CORES),$(CORES),9)
+BLOCK_JOBS ?= $(if $(FEW_CORES),1,$(SIGNOFF_JOBS))
 SIGNOFF_TOGETHER ?= $(if $(FEW_CORES),no,yes)
 signoff: setup layout
-	@mkdir -p build; echo "== $(CORES) cores, $(SIGNOFF_JOBS) workers, configurations together: $(SIGNOFF_TOGETHER)"; \
-	for config in $(SIGNOFF_CONFIGS); do \
-	  name=$$(basename $$config .toml); rm -f build/signoff-$$name.log build/signoff-$$name.rc; \
-	  echo "== signoff run $$config started"; \
-	  if [ "$(SIGNOFF_TOGETHER)" = yes ]; then \
-	    { signoff run -j $(SIGNOFF_JOBS) $$config > build/signoff-$$name.log 2>&1; echo $$? > build/signoff-$$name.rc; } & \
-	  else \
-	    signoff run -j $(SIGNOFF_JOBS) $$config > build/signoff-$$name.log 2>&1; echo $$? > build/signoff-$$name.rc; \
-	  fi; \
+	@mkdir -p build; echo "== $(CORES) cores, $(SIGNOFF_JOBS) workers for the whole circuit, $(BLOCK_JOBS) for each drawn block, blocks together: $(SIGNOFF_TOGETHER)"; \
+	start=$$(date +%s); \
+	run() { name=$$(basename $$1 .toml); rm -f build/signoff-$$name.log build/signoff-$$name.rc; \
+	  echo "== signoff run $$1 started at $$(( $$(date +%s) - start )) s"; \
+	  signoff run -j $$2 $$1 > build/signoff-$$name.log 2>&1; echo $$? > build/signoff-$$name.rc; \
+	  echo "== signoff run $$1 ended at $$(( $$(date +%s) - start )) s"; }; \
+	run $(MAIN_CONFIG) $(SIGNOFF_JOBS) & \
+	for config in $(BLOCK_CONFIGS); do \
+	  if [ "$(SIGNOFF_TOGETHER)" = yes ]; then run $$config $(BLOCK_JOBS) & else run $$config $(BLOCK_JOBS); fi; \
 	done; wait; status=0; for config in $(SIGNOFF_CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  echo "== signoff run $$config"; cat build/signoff-$$name.log; \
