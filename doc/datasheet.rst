@@ -221,12 +221,12 @@ two supplies or temperatures, the typical column gives both.
      - deg
      - extracted, project row
    * - Supply monitor release and cut-off
-     - VIN at the pin, cell of 5 ohm, 120 ohm on VOUT
-     - 1.34
-     -
-     - 1.45
+     - VIN at the pin, cell of 5 ohm ramped at 3 V/ms, 120 ohm on VOUT
+     - 1.33
+     - 1.45, 1.34
+     - 1.46
      - V
-     - ``brownout``, slow_cold and fast_hot extracted; release 1.44 to 1.45 V, cut-off 1.34 to 1.36 V
+     - ``brownout``, every corner extracted, two-core CI run of commit 36275a9; release 1.45 to 1.46 V, cut-off 1.33 to 1.35 V
    * - Output noise
      - 10 Hz to 100 kHz, 10 mA, from ``.noise``
      - 51.2
@@ -354,9 +354,8 @@ run behind them are known; the others are stated as not simulated.
    * - VIN below 1.6 V
      - The monitor releases the pass device at about 1.45 V and, once released, cuts it off only
        under about 1.35 V (VIN at the pin, 10 mA, cell of 5 ohm). In between the output is in
-       dropout. Nothing under 1.6 V is specified. Below the release the pass device is held off,
-       except partway on a slow ramp (see Start-up and load release).
-     - ``brownout``, slow_cold and fast_hot extracted, every corner schematic
+       dropout. Nothing under 1.6 V is specified. Below the release the pass device is held off.
+     - ``brownout``, every corner extracted, two-core CI run of commit 36275a9
    * - REF missing or wrong
      - The loop holds ``fb`` at REF, so VOUT follows REF x 1.5. Not simulated.
      - none
@@ -456,9 +455,6 @@ Open items
 
 These items are open. CI prints the project's list of them, ``signoff/pending``, on every run.
 
-- Brown-out at typical. The ``brownout`` transient on the extracted core stops with "timestep
-  too small" at the monitor's release at typical; slow_cold and fast_hot on the extracted core
-  and every corner on the schematic pass once each way within 1.5 us.
 - Output noise. 66.1 uVrms at fast_hot against the specification's stretch aim of 60 uVrms.
 - Capacitance on VOUT. 45 deg at no load holds only up to about 0.1 nF added.
 - Ratings without IBIAS. The cascodes and some bias devices stand off more than 3.0 V with IBIAS

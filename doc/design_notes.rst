@@ -283,53 +283,181 @@ every corner and on every sample (worst 0.43917% at fast_hot, 85 C; 0.38842% on 
 for 4,008 instead of 10,693 ngspice CPU seconds (``signoff sim signoff/sieldo.toml trimmed
 --samples 30`` on commit 62d7dd4, extracted core).
 
-A clean clone of commit 523ad97, with an empty HOME and CI=true, took 1769 s (29.5 minutes) as
-``SIGNOFF_JOBS=9 SIGNOFF_TOGETHER=yes taskset -c 2-7 bash .ci/run``, that is in the eight-core
-mode on six cores while the two-core run below held the other two, so on eight free cores it can
-only be shorter. The same command on a clean clone of commit 281fb81 took 1883 s, exit code 0.
-``taskset -c 0,1 bash .ci/run`` on another clean clone of commit 523ad97 was spoiled and gives no two-core time: for its first hour a second ``signoff run`` of the whole
-circuit shared cores 0 and 1. It had been started in the working tree by ``make -n signoff``,
-because the recipe's last line called ``$(MAKE)``, and make runs such a line, and so the whole
-recipe, even under ``-n``. The recipe now prints the pending list itself. The spoiled run had done
-45 of the 66 ``trimmed`` runs after 62 minutes, at 57% of the two cores. A clean two-core time
-was not measured in this change; from the budget below, about 9,400 CPU seconds, 78 minutes plus
-the serial steps are expected, which is an estimate and not a measurement. An earlier two-core run of commit b6d13d6, which still ran the four configurations side
-by side with nine workers each, stopped after 91 minutes: one ``stability`` run at typical, six
-CPU minutes, was stretched past signoff's 30-minute time-out by the load. ``make signoff`` now
-runs one configuration at a time with a worker a core on fewer than eight cores.
+The two-core time of that change was spoiled: a second ``signoff run`` of the whole circuit,
+started in the working tree by ``make -n signoff`` because the recipe's last line called
+``$(MAKE)``, shared cores 0 and 1 for an hour. The recipe now prints the pending list itself.
 
-The budget below gives CPU seconds for each configuration and bench. The sieldo figures are each
-run's wall time in the whole run of commit 5cf864a, which had six workers on six otherwise idle
-cores, so wall time stands for CPU time; the benches changed after it are scaled from the CI run
-of commit 523ad97 and marked as estimates. The drawn blocks' figures are their checks' times in
-that CI run.
+Sign-off within 60 minutes on two cores
+---------------------------------------
 
-====================================================  =========  ========================================
-Configuration and bench                               CPU s      Note
-====================================================  =========  ========================================
-sieldo ``trimmed``, 66 runs                           4,650      4,309 measured, no-load holds added after
-sieldo ``load_step``, 3 corners                       640
-sieldo ``trim``, 3 corners                            640
-sieldo ``startup``, 3 corners                         450
-sieldo ``stability`` and ``stability_light``          750        6 runs each, split after 5cf864a
-sieldo ``brownout``, 3 corners                        460        estimate, 0.2 us steps after 5cf864a
-sieldo ``psr``, ``noise``, ``model``, others          450        regulation, quiescent as well
-sieldo faults                                         600        estimate; two aimed at ``regulation``
-trim_divider (``divider_step`` and checks)            620        estimate from its 242 s with three workers
-error_amp and comp_cap                                70
-layout, tests, rule script                            60
-Total                                                 9,400      78 minutes on two cores
-Power-down mode, estimate                             1,900      six wake-up transients, ``powerdown``, ``en_levels``, a fault
-Drawn macro, estimate                                 550        two drawn blocks and the macro's DRC, LVS and one row
-Total with both                                       11,850     99 minutes on two cores
-====================================================  =========  ========================================
+The first clean two-core time, ``taskset -c 0,1 bash .ci/run`` on a clone of commit 5fcac9d with
+an empty HOME, CI=true and nothing else on the machine, was 6,247 s (104 minutes), green (design
+review, finding 35). The
+whole circuit's spec stage took 5,207 s of it and its runs summed 10,135 CPU seconds. The planted
+faults took 708 s and trim_divider's configuration about 390 s, 131 s of it DRC.
 
-Both later parts do not fit the 90 minutes on two cores as estimated: about 1,100 CPU seconds
-more must be found. The candidates, each to be shown on every figure it gives before it is
-taken: the wake-up cases inside the ``startup`` transient, which already ramps VIN at every
-corner; ``load_step`` at a 20 ns step (640 s at 10 ns); the 1 ms ramp of ``startup`` at a 2 us
-step; and the ``trim`` bench's 32 codes with shorter holds. Every row keeps its figure within the
-tolerance recorded above; no row was dropped and no limit eased.
+=============================================  ==========
+Bench of the whole circuit, commit 5fcac9d     CPU s
+=============================================  ==========
+``trimmed``, 66 runs of about 83 s             5,447
+``brownout``, 3 runs                           913
+``load_step``, 3 runs                          834
+``trim``, 3 runs                               821
+``startup``, 3 runs                            567
+``stability``, 6 runs                          505
+``stability_light``, 6 runs                    446
+the other five benches                         about 600
+=============================================  ==========
+
+Where one run's time goes
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Loading the models and the netlists takes 0.7 s of a run, so every saving lies in the analyses.
+
+``trimmed`` took about 54 s at typical, 85 C (the two decks of one run, run again by hand side by
+side with ``rusage`` on an otherwise idle machine). Run 1 was a 100 us transient at 25 C (12.9 s),
+and run 2 repeated it to check that the mismatch draw had not changed (13.8 s) before the sweep
+at 85 C (27.6 s). The sweep's transient started from 0 V again, so the three start-ups of 100 us
+took about 39 s and the nine plateaus about 16 s. Of a start-up the first 40 us, with the VIN
+ramp, the monitor's release and the loop's settling, took 8.2 s (a 40 us run alone) and the flat
+60 us 3.5 s. VOUT was within 0.3 uV of its 100 us level from 30 us on. A 5 or 10 us VIN ramp in
+place of 20 us cost as much as the 20 us ramp (side by side, on a loaded machine).
+
+``brownout`` took about 240 s a corner for 14,000 time points: the 0.2 us step limit, which the
+monitor's snap needs, over 2.5 ms of slow ramps. ``load_step`` spent its time in 11,000 steps of
+10 ns over 110 us, mostly in holds of 15 us that settle within 5 uV 3.1 us after each step.
+``trim`` took 370 us at a 50 ns limit; a code edge costs about 90 time points against 20 for a
+microsecond of hold. ``startup`` ran its 10 us ramp at 20 ns over the whole 110 us.
+
+``stability`` takes six operating points a run, because each AC analysis computes its own after the
+``op`` that checks VOUT. Each took about 2,300 Newton iterations: the direct solve spends its 400
+iterations and fails, dynamic gmin stepping fails, and true gmin stepping converges. Node sets on
+every node of the amplifier, taken from the converged point, left it at 2,289 iterations, and
+``option noopiter`` moved VOUT at no load and VIN 3.6 V by 0.1 mV and the phase margin by 0.03
+deg for no CPU time that could be told from the load of that run. Neither was kept.
+
+trim_divider's ``divider_step`` took about 90 s a corner for 4,568 time points of 10 ns on 5,003
+equations, 55 s of it factoring the matrix at the 100 ns edges of the TRIM pins. ``regulation``
+took about 66 s a corner for 200 us at a 50 ns limit, though VOUT is within 1 uV of its level by
+24 us at every corner.
+
+Levers taken
+~~~~~~~~~~~~
+
+Each lever was run on every figure it gives, at every corner and, for ``trimmed``, on every sample,
+against the same bench at commit 5fcac9d, extracted core. The tolerance of each figure and the
+largest change seen:
+
+- ``trimmed`` runs once. The 25 C start-up lasts 40 us, the code is picked in the deck from V16
+  by the trim procedure's rule and applied with ``alter``, and the bench fails unless the code
+  equals ``model/trim.pick_code`` of the printed V16. Both analyses share one process and so one
+  mismatch draw, which makes the repeat run unnecessary. The sweep starts at 2.5 V and 1 mA, the
+  start-up's own point, and moves at 0.4 V/us and 2 mA/us between plateaus. Over all 66 runs of
+  the locked rows the trim codes were the same, V16 moved by at most 0.27 uV, every plateau by at
+  most 1 uV (the 7-digit rounding of ``meas``), and ``vout_error_pct`` by at most 0.0001
+  percentage points against a tolerance of 0.01; the worst figures stayed 0.4415% (fast_hot,
+  85 C) and 0.38475% (sample 8, 85 C), and every plateau settled within 1 uV. ngspice took 2,270
+  instead of 4,458 CPU seconds for the 66 runs (before, ``signoff run --only spec`` of commit
+  5fcac9d; after, ``signoff sim signoff/sieldo.toml trimmed`` of the change; both on a loaded
+  machine). The faster edges alone saved 1 to 3 s of a run, because a plateau's cost
+  is mostly the loop's settling after its edge, whatever the edge's slope.
+- ``brownout`` ramps the cell at 3 V/ms instead of 0.3 V/ms, still slow to a loop that settles in
+  microseconds. Tolerances: the crossing counts exactly, cut-off and release VIN 10 mV, the
+  passages 0.2 us. At slow_cold and fast_hot the counts stayed 1 and 1, the cut-off moved by -5.6
+  and -3.7 mV, the release by +7.5 and +5.5 mV, because the monitor's delay of 1 to 2.5 us now
+  spans ten times the volts, and the passages by at most 0.007 us. The typical corner, which
+  stopped with "timestep too small" at the release on the slow ramp, now runs through: one
+  crossing each way, cut-off 1.341 V, release 1.452 V, fall 0.21 us, rise 1.35 us. A run takes
+  about 100 instead of 250 CPU seconds. A 0.5 us step limit stopped at fast_hot.
+- ``regulation`` averages VOUT from 40 to 60 us of a 60 us transient with steps of up to 0.5 us,
+  instead of 180 to 200 us of 200 us. Tolerance 2 uV; the window average moved by at most
+  0.51 uV (slow_cold), and 9 to 11 s instead of 66 to 79 s a corner. Both planted faults aimed at
+  it still miss it (3.23% and 3.51% at typical).
+- ``divider_step`` takes each code's ``fb`` from an operating point with the TRIM sources set by
+  ``alter``, as the block is static with VOUT forced, with ``option noopiter`` because the direct
+  solve ran out of iterations at every code at slow_cold. Tolerance 0.001 percentage points; the
+  largest change was 0.000054 (``range_up_pct``, slow_cold), and every code's ``fb`` agreed with
+  the transient's window within 0.32 uV. 16 to 20 s instead of 90 to 102 s a corner. One DC sweep
+  across the codes was faster but stopped up to 46 uV short of the settled ``fb``.
+- ``load_step`` makes its four events at 30, 36, 42 and 48 us and stops at 54 us, with the 10 ns
+  step kept: VOUT rings for about 100 ns after each edge, and a 20 ns limit moved the overshoot at
+  fast_hot by 2.8 mV. Tolerance 0.5 mV; the largest change was 0.001 mV. 87 instead of 174 s at
+  typical, run side by side.
+- ``startup`` steps its 10 us ramp at up to 100 ns and its 1 ms ramp at up to 2 us. Tolerance
+  0.005 percentage points on the locked ``vout_error_pct`` and 1 mV on the peaks; the error did
+  not move, and the 10 us peak rose by at most 0.24 mV (typical). 47 instead of 121 s at typical,
+  side by side. A 5 us limit on the 1 ms ramp stopped at fast_hot.
+- ``trim`` starts its codes at 30 us and holds each for 4 us, averaged over its last 1 us, with
+  1 nF of decoupling at the VIN pin as a board would have. Tolerance 0.002 percentage points; the
+  largest change was 0.000018 and every code agreed within 0.41 uV. 113 instead of 184 s at
+  typical, side by side. Without the pin capacitor 6 us codes stopped with "timestep too small"
+  at a code edge at typical, and a 100 ns step limit stopped at slow_cold with or without it.
+- On fewer than eight cores the drawn blocks' configurations run one after another, with one
+  worker, beside the whole circuit's with a worker a core. Run alone, their DRC, LVS and
+  extraction used one core and left the other idle.
+
+The ``cc_diode_side`` fault stays on ``phase_margin_full_load``. The regulation row catches it too,
+but its transient of the oscillating loop took about six minutes at typical, longer than the six
+stability runs side by side on two cores.
+
+No row was dropped, no limit eased, no locked row runs at fewer corners or samples, and no result
+is kept between benches.
+
+Measured times and budget
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``taskset -c 0,1 bash .ci/run`` on a clean clone of commit 36275a9, with an empty HOME, CI=true, a
+copy of the shared folder beside it and nothing else running on the machine, took 2,817 s (47
+minutes), exit code 0. The whole circuit's configuration took 2,789 s (spec 2,319 s, faults
+470 s) and ended in SIGNOFF PASS, with the brown-out rows now measured at every corner. Beside it
+comp_cap took 22 s, error_amp 69 s and trim_divider 112 s, one after another, each ending in
+SIGNOFF PASS. Before ``make signoff`` the installs, the layout, the 318 tests and the rule script
+took 28 s on this machine, where the packages were already installed.
+
+``bash .ci/run`` on another clean clone of commit 36275a9, on all eight cores of the same idle
+machine, took 908 s (15 minutes), exit code 0: the whole circuit's configuration 879 s (spec
+690 s, faults 188 s), every configuration SIGNOFF PASS.
+
+The budget below is measured in that two-core run. Each run's time is the span from its command
+file to the last file it wrote, summed over the bench's runs. With two workers on two cores this
+is the run's CPU time, except in the first 203 s, when a drawn block's check shared the cores.
+The earlier column is the clean two-core run of commit 5fcac9d.
+
+============================================  =========  ==========  ==========================================
+Configuration and bench                       Runs       s now       s at 5fcac9d
+============================================  =========  ==========  ==========================================
+sieldo ``trimmed``                            66         2,254       5,447 (ngspice alone 2,127 s now)
+sieldo ``stability``                          6          382         505
+sieldo ``trim``                               3          378         821
+sieldo ``stability_light``                    6          356         446
+sieldo ``load_step``                          3          347         834
+sieldo ``brownout``                           3          313         913
+sieldo ``startup``                            3          159         567
+sieldo ``psr``                                3          106         about 600 for these five
+sieldo ``model``                              1          95
+sieldo ``noise``                              3          75
+sieldo ``quiescent``                          1          65
+sieldo ``regulation``                         1          14
+sieldo spec stage, wall                                  2,319       5,207
+sieldo faults, wall                                      470         708
+``cc_diode_side``, six ``stability`` runs     6          898
+``top_leg_short``, ``trim_bits_crossed``      1 each     10 each
+trim_divider, wall                                       112         about 390, 131 of it DRC
+error_amp and comp_cap, wall                             91
+============================================  =========  ==========  ==========================================
+
+The spec stage's runs now sum to 4,544 s against 10,135 s. The largest single cost left is the
+``cc_diode_side`` fault, whose six stability runs of the oscillating loop take about 150 s each
+against 64 s for the design.
+
+Room for the next work: the two-core CI has 13 minutes left under the 60 that hold until the
+macro is drawn, and 43 under the 90 after it. As estimated, the supervisor of Revision 4 adds
+about 600 CPU seconds (5 minutes on two cores), the power-down mode about 1,900 (16 minutes) and
+the drawn macro about 550 (5 minutes). The power-down mode as estimated would take the two-core
+time to about 68 minutes, so its wake-up cases must ride on transients that run already, as the
+plan asks, or the next lever must be found first: the ``cc_diode_side`` fault (450 s of wall time
+on two cores) and the six operating points of every stability run are the largest left.
+
 
 Class-AB pull-up of the pass gate
 ---------------------------------
@@ -421,7 +549,9 @@ The snap of the monitor made the bench's transient stop with "timestep too small
 or the release on the extracted core at some corners. A 1 nF decoupling capacitor at the pin and
 a 0.2 us step limit over a shorter ramp (1.55 to 1.25 V at 0.3 V/ms each way) were needed; a
 1 us step, 100 pF at the pin, a higher ``itl4`` and no capacitor each still failed at typical or
-slow_cold (runs of the generated deck by hand).
+slow_cold (runs of the generated deck by hand). The ramp is now ten times faster, 3 V/ms each
+way, and with it the typical corner runs through as well (see "Sign-off within 60 minutes on two
+cores").
 
 Bias and reference in the start-up benches
 ------------------------------------------

@@ -169,8 +169,9 @@ OpenROAD flow, Icarus reset test or logic fault applies.
 Findings of the review of the drawn core and of revision 3
 -----------------------------------------------------------
 
-Findings 17 to 22 come from the review of the drawn core, the model and the datasheet, and 23 and
-27 from the review of revision 3 that concern the class-AB drive and the CI budget. Figures are
+Findings 17 to 22 come from the review of the drawn core, the model and the datasheet, 23 and 27
+from the review of revision 3 that concern the class-AB drive and the CI budget, and 35 and 41
+from the later reviews that concern the CI budget. Figures are
 from the whole run on commit 523ad97 in CI (``.ci/run`` on a clean clone) (``signoff run signoff/sieldo.toml``, extracted core) unless
 the row names another run.
 
@@ -195,7 +196,7 @@ the row names another run.
      - serious
      - ``enb`` shorts two of the divider's upper segments once released (11/20 to 11/18), the switch follows ``enb`` through ``en2``, and 0.25 pF on ``en`` deglitches it.
      - ``brownout``: crossings each way, passages at most 20 us
-     - one crossing each way, falls of 0.15 to 0.30 us and rises of 1.31 to 1.41 us, cut-off at 1.34 to 1.36 V and release at 1.44 to 1.45 V at the pin (slow_cold and fast_hot, extracted); at typical the extracted transient stops with timestep too small at the release, on the pending list; every corner met on the schematic
+     - one crossing each way at every corner, falls of 0.15 to 0.31 us and rises of 1.31 to 1.41 us, cut-off at 1.33 to 1.35 V and release at 1.45 to 1.46 V at the pin (extracted, two-core CI run of commit 36275a9, with the cell ramped at 3 V/ms; the slower ramp of the first run stopped at typical)
    * - 19
      - Benches feed IBIAS from an ideal source that works at VIN = 0 and hold REF at 0.8 V from the start.
      - serious for verification
@@ -229,6 +230,18 @@ the row names another run.
    * - 27
      - The CPU budget leaves no room on two cores.
      - serious for CI
-     - Nine plateaus in ``trimmed`` (gap to the dense sweep 0.0002 percentage points), the crossed-bit fault aimed at ``regulation``, the light loads in a deck of their own, and on fewer than eight cores one configuration at a time with a worker a core.
+     - Nine plateaus in ``trimmed`` (gap to the dense sweep 0.0002 percentage points), the crossed-bit fault aimed at ``regulation``, the light loads in a deck of their own, then the levers of finding 35.
      - ``taskset -c 0,1 bash .ci/run`` and ``bash .ci/run`` on clean clones
-     - 1769 s in the eight-core mode on six cores, commit 523ad97; no clean two-core time yet (design notes), estimated at about 80 minutes; the power-down mode and the drawn macro do not fit as estimated
+     - see finding 35
+   * - 35
+     - No clean two-core CI time exists, and the budget with revisions 3b and 3c is over 90 minutes on two cores; measured, 6,247 s (104 minutes) on a clean clone of commit 5fcac9d.
+     - serious for CI
+     - ``trimmed`` trims and sweeps in one ngspice run from a 40 us start-up, ``brownout`` ramps ten times faster, ``divider_step`` takes operating points, and ``regulation``, ``load_step``, ``startup`` and ``trim`` settle and hold for less; on fewer than eight cores the drawn blocks run beside the whole circuit. Every changed figure stays within its recorded tolerance (design notes).
+     - ``taskset -c 0,1 bash .ci/run`` and ``bash .ci/run`` on clean clones, machine otherwise idle
+     - 2,817 s (47 minutes) on two cores and 908 s (15 minutes) on eight, commit 36275a9, every configuration SIGNOFF PASS
+   * - 41
+     - Revision 4 adds about 600 CPU seconds to an unmeasured budget.
+     - minor
+     - The budget is measured first (finding 35); 13 minutes remain under 60 on two cores.
+     - the budget table in the design notes
+     - the supervisor's 600 s fit; the power-down mode as estimated does not without sharing transients (design notes)

@@ -56,8 +56,8 @@ the blocks.
 You must drive every TRIM pin. With IBIAS missing, the pull-up holds the pass device off and
 VOUT stays near 0 V. The supply monitor releases the pass device once VIN passes about 1.45 V
 and cuts it off again only under about 1.35 V, so a cell with a few ohms inside passes the
-threshold once each way. On a slow ramp VOUT still follows VIN partway before the release
-(see the pending list). Added capacitance on VOUT keeps 45 deg only up to about 0.1 nF.
+threshold once each way. On a 1 ms ramp VOUT stays under 0.15 mV until VIN reaches 1.4 V
+(extracted, every corner). Added capacitance on VOUT keeps 45 deg only up to about 0.1 nF.
 The datasheet, `doc/datasheet.rst`, gives the electrical characteristics, the trim procedure,
 the behaviour on bad inputs and the typical curves.
 
@@ -66,10 +66,10 @@ the behaviour on bad inputs and the typical curves.
 The table gives the worst figure of each row over its corners. error_amp, comp_cap and
 trim_divider are simulated from their extraction (capacitance only) in every row, with the pass
 device and the output capacitor as schematic, so "extracted" below means the drawn core. The
-figures come from the CI run (`.ci/run`) of commit 523ad97 on a clean clone, 2026-12-25. Its
-`signoff run signoff/sieldo.toml` ended in SIGNOFF OPEN: the four brown-out rows gave no value at
-typical (on the pending list) and the noise stretch row was missed. The three planted faults
-were caught. The datasheet gives the typical and least figures as well.
+figures come from the two-core CI run (`taskset -c 0,1 bash .ci/run`) of commit 36275a9 on a clean
+clone, 2026-12-26. Its `signoff run signoff/sieldo.toml` ended in SIGNOFF PASS, with the noise
+stretch row missed, which gates nothing. The three planted faults were caught. The datasheet
+gives the typical and least figures as well.
 
 | Row | Figure | Limit | Worst corner | From |
 |---|---|---|---|---|
@@ -85,7 +85,7 @@ were caught. The datasheet gives the typical and least figures as well.
 | psr at 10 kHz | 52.4 dB | at least 40 dB | fast_hot, VIN 1.8 V | extracted |
 | quiescent | 89.2 uA | at most 100 uA | typical, VIN 3.6 V | extracted |
 | startup | 0.18% | at most 1% | fast_hot | extracted |
-| model_agreement | 0.0027 mV | at most 2 mV | typical | model against the extracted core |
+| model_agreement | 0.0030 mV | at most 2 mV | typical | model against the extracted core |
 | noise (stretch) | 66.1 uVrms | at most 60 uVrms | fast_hot | extracted, missed |
 
 The project's own rows follow. The start-up and overshoot rows come from the core supply's
@@ -100,8 +100,8 @@ inversion, and the brown-out rows from a cell with 5 ohm inside.
 | step_down_overshoot, 10 to 0.1 mA | 107 mV | at most 150 mV | fast_hot | extracted |
 | phase_margin_light_load, 0.1 mA | 65.6 deg | at least 45 deg | slow_cold, VIN 3.6 V | extracted |
 | phase_margin_mid_load, 1 mA | 55.8 deg | at least 45 deg | slow_cold, VIN 1.6 V | extracted |
-| brownout crossings each way | 1 and 1 | exactly 1 | slow_cold, fast_hot | extracted; typical gave no value, pending |
-| brownout 90% to 10% and back | 0.30 and 1.41 us | at most 20 us | slow_cold | extracted; typical gave no value, pending |
+| brownout crossings each way | 1 and 1 | exactly 1 | every corner | extracted |
+| brownout 90% to 10% and back | 0.31 and 1.41 us | at most 20 us | slow_cold | extracted |
 
 The trim procedure on 100 mismatch samples (`make mismatch`, `doc/mismatch.rst`, made on the
 circuit of commit 9906ed6, before the class-AB drive and the monitor's hysteresis) kept every
@@ -111,7 +111,7 @@ every sample.
 The three startup and release rows are the project's own, from the core supply's 1.32 V top.
 
 Each drawn block also has its own configuration of kind analog, with zero DRC errors in the
-kit's deck, an LVS match and one row on the block alone (`signoff run signoff/NAME.toml`, each ending in SIGNOFF PASS in the CI run of commit 523ad97; trim_divider 5,399 um2 and 0.26% in the same run). The areas are signoff's `CELL.area_um2`.
+kit's deck, an LVS match and one row on the block alone (`signoff run signoff/NAME.toml`, each ending in SIGNOFF PASS in the same CI run of commit 36275a9). The areas are signoff's `CELL.area_um2`.
 
 | Block | Area | Row | Figure, worst corner |
 |---|---|---|---|
@@ -180,8 +180,10 @@ PASS, is a sign-off. SIGNOFF OPEN means that everything that failed is listed in
 | `make cells` | regenerates `cells/trim_divider.spice` |
 
 CI runs `.ci/run`, which installs what it uses and runs `make layout test rules signoff`. On eight cores or
-more `make signoff` runs the four configurations side by side with nine workers; on fewer it runs them one
-after another with a worker a core.
+more `make signoff` runs the four configurations side by side with nine workers. On fewer it runs the whole
+circuit with a worker a core and the three drawn blocks one after another beside it with one worker each.
+On clean clones of commit 36275a9 CI took 47 minutes on two cores (`taskset -c 0,1 bash .ci/run`) and
+15 minutes on eight; the design notes give the budget of each configuration and bench.
 
 To run one bench at one corner while you work, use
 `signoff sim signoff/sieldo.toml BENCH --corner typical` (add `--schematic` to simulate every
