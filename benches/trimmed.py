@@ -385,7 +385,7 @@ def main():
     if result.clamped:
         print(f"note: {result.message}", flush=True)
 
-    names = [f"{kind}_{index:03d}" for index in range(len(schedule)) for kind in ("sweep", "before")]
+    names = [f"{prefix}_{index:03d}" for index in range(len(schedule)) for prefix in ("sweep", "before")]
     sweep = parse_values(text, names)
     settled = check_settled([(sweep[f"sweep_{index:03d}"], sweep[f"before_{index:03d}"])
                              for index in range(len(schedule))])
