@@ -38,12 +38,14 @@ SWEEPS = ("signoff", "dense")
 # Hold every sweep point as a plateau of one transient instead of a DC sweep. The whole circuit's
 # operating point needs minutes of source stepping, and DC continuation stopped 40 uV short of it.
 # VIN follows this schedule at every corner, so the corner's vdd is not used.
-# VOUT is within 0.3 uV of its 100 us level 20 us after the start-up ramp. Between plateaus VIN
-# moves at 0.4 V/us and the load at 2 mA/us.
+# VOUT is within 0.3 uV of its 100 us level 20 us after the start-up ramp.
 START_RAMP = 20e-6
 START_END = 40e-6
-EDGE = 0.25e-6
 HOLD = 6e-6
+# The sign-off sweep moves VIN at 0.4 V/us and the load at 2 mA/us between plateaus. The dense
+# sweep's 6 us holds left 6 of 60 samples at 85 C moving by 22 to 30 uV at that pace, so it keeps
+# 0.1 V/us and 0.5 mA/us.
+EDGE = {"signoff": 0.25e-6, "dense": 1e-6}
 # The sign-off sweep reaches its no-load points by steps of 1 mA, after which VOUT still moved by
 # 21 uV on one mismatch sample after 6 us, so those plateaus are held twice as long.
 NO_LOAD_HOLD = {"signoff": 12e-6, "dense": HOLD}
@@ -94,7 +96,7 @@ def sweep_schedule(kind="signoff"):
     return unique
 
 
-def waveforms(schedule, no_load_hold=HOLD):
+def waveforms(schedule, no_load_hold=HOLD, edge=EDGE["signoff"]):
     """PWL corners of VIN and load, and the end time of every plateau."""
     vin_corners = [(0.0, 0.0), (START_RAMP, TRIM_VIN)]
     load_corners = [(0.0, 0.0), (START_RAMP, TRIM_LOAD)]
@@ -111,7 +113,7 @@ def waveforms(schedule, no_load_hold=HOLD):
         steps = max(abs(next_vin - vin) / VIN_STEP, abs(next_load - load) / LOAD_STEP, 1.0)
         vin_corners.append((now, vin))
         load_corners.append((now, load))
-        now += EDGE * math.ceil(steps - 1e-9)
+        now += edge * math.ceil(steps - 1e-9)
         vin_corners.append((now, next_vin))
         load_corners.append((now, next_load))
         now += no_load_hold if next_load == 0 else HOLD
@@ -124,8 +126,8 @@ def pwl(corners):
     return "pwl(" + " ".join(f"{time_point:.9g} {value:.9g}" for time_point, value in corners) + ")"
 
 
-def netlist(header, cells, top, schedule, include_top, vcore, no_load_hold=HOLD):
-    vin_corners, load_corners, _ = waveforms(schedule, no_load_hold)
+def netlist(header, cells, top, schedule, include_top, vcore, no_load_hold=HOLD, edge=EDGE["signoff"]):
+    vin_corners, load_corners, _ = waveforms(schedule, no_load_hold, edge)
     lines = [
         "* sieldo trimmed output",
         f".include {header}",
@@ -210,12 +212,12 @@ def pick_lines(vcore, target=TARGET_VOLTS):
     ]
 
 
-def control(vcore, temp, schedule, no_load_hold=HOLD):
+def control(vcore, temp, schedule, no_load_hold=HOLD, edge=EDGE["signoff"]):
     """One ngspice run: code 16 at 25 C, the code picked from it, then the sweep at the run's temperature.
 
     Both analyses run in one process, so the sweep sees the mismatch draw that was trimmed.
     """
-    _, _, ends = waveforms(schedule, no_load_hold)
+    _, _, ends = waveforms(schedule, no_load_hold, edge)
     lines = [".control", "set numdgt=12", "save v(vout)"]
 
     # code 16 at 25 C
@@ -369,12 +371,12 @@ def main():
     kind = sweep_kind()
     schedule = sweep_schedule(kind)
     print(f"{kind} sweep of {len(schedule)} plateaus", flush=True)
-    circuit = netlist(header, cells, top, schedule, include_top, vcore, NO_LOAD_HOLD[kind])
+    circuit = netlist(header, cells, top, schedule, include_top, vcore, NO_LOAD_HOLD[kind], EDGE[kind])
 
     # code 16 at 25 C, 2.5 V, 1 mA, the code picked from it, then the sweep at the run's temperature
     print(f"code {MEASURED_CODE} at {TRIM_TEMP:g} C, {TRIM_VIN} V, {TRIM_LOAD * 1e3:g} mA, then the picked code over "
           f"{len(schedule)} plateaus at {temp:g} C", flush=True)
-    text = run_ngspice(circuit + control(vcore, temp, schedule, NO_LOAD_HOLD[kind]), folder, "trimmed")
+    text = run_ngspice(circuit + control(vcore, temp, schedule, NO_LOAD_HOLD[kind], EDGE[kind]), folder, "trimmed")
     temps = check_log(text, [TRIM_TEMP, temp])
     print(f"analyses at {temps[0]:g} C and {temps[1]:g} C", flush=True)
     values = parse_values(text, ["v16_final", "v16_before", "picked_code"])

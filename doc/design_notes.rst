@@ -361,6 +361,12 @@ largest change seen:
   5fcac9d; after, ``signoff sim signoff/sieldo.toml trimmed`` of the change; both on a loaded
   machine). The faster edges alone saved 1 to 3 s of a run, because a plateau's cost
   is mostly the loop's settling after its edge, whatever the edge's slope.
+- ``make trimmed_dense`` with the same faster edges failed: on 6 of the 60 samples at 85 C
+  (samples 5, 6, 9, 17, 24 and 28) a plateau of the dense walk still moved by 22 to 30 uV at the
+  end of its 6 us hold, over the bench's 20 uV. The dense walk keeps its 1 us edges, as before.
+  With the dense edges set back to 1 us (commit 3d4a30f and that edit, 7,523 ngspice CPU
+  seconds), ``make trimmed_dense`` put every run's dense worst point on one of the nine, so the
+  largest gap printed was 0.0000 percentage points against the tolerance of 0.01.
 - ``brownout`` ramps the cell at 3 V/ms instead of 0.3 V/ms, still slow to a loop that settles in
   microseconds. Tolerances: the crossing counts exactly, cut-off and release VIN 10 mV, the
   passages 0.2 us. At slow_cold and fast_hot the counts stayed 1 and 1, the cut-off moved by -5.6

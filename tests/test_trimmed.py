@@ -311,5 +311,14 @@ def test_no_load_plateaus_hold_longer_in_the_sign_off_sweep():
     print("checking the no-load hold")
     _, _, ends = trimmed.waveforms(trimmed.sweep_schedule()[:4], trimmed.NO_LOAD_HOLD["signoff"])
     assert ends == [pytest.approx(value, abs=1e-12) for value in (40e-6, 52.5e-6, 66.75e-6, 73.25e-6)]
-    _, _, dense_ends = trimmed.waveforms([(1.6, 0.0), (1.7, 0.0)], trimmed.NO_LOAD_HOLD["dense"])
-    assert dense_ends == [pytest.approx(48.25e-6, abs=1e-12), pytest.approx(54.5e-6, abs=1e-12)]
+
+
+def test_dense_sweep_keeps_its_slower_edges():
+    # 9 VIN steps of 1 us and a 6 us hold after 40 us, then one step and a hold
+    print("checking the dense sweep's edges")
+    _, _, dense_ends = trimmed.waveforms([(1.6, 0.0), (1.7, 0.0)], trimmed.NO_LOAD_HOLD["dense"],
+                                         trimmed.EDGE["dense"])
+    assert dense_ends == [pytest.approx(55e-6, abs=1e-12), pytest.approx(62e-6, abs=1e-12)]
+    control = trimmed.control(1.2, 85.0, [(1.6, 0.0), (1.7, 0.0)], trimmed.NO_LOAD_HOLD["dense"],
+                              trimmed.EDGE["dense"])
+    assert "tran 0.2u 6.2e-05\n" in control
