@@ -364,7 +364,7 @@ largest change seen:
 - ``make trimmed_dense`` with the same faster edges failed: on 6 of the 60 samples at 85 C
   (samples 5, 6, 9, 17, 24 and 28) a plateau of the dense walk still moved by 22 to 30 uV at the
   end of its 6 us hold, over the bench's 20 uV. The dense walk keeps its 1 us edges, as before.
-  With the dense edges set back to 1 us (commit 3d4a30f and that edit, 7,523 ngspice CPU
+  With the dense edges set back to 1 us (the bench of commit e163319, 7,523 ngspice CPU
   seconds), ``make trimmed_dense`` put every run's dense worst point on one of the nine, so the
   largest gap printed was 0.0000 percentage points against the tolerance of 0.01.
 - ``brownout`` ramps the cell at 3 V/ms instead of 0.3 V/ms, still slow to a loop that settles in
