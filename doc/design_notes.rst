@@ -243,7 +243,7 @@ spec stage of ``signoff/sieldo.toml`` took 1884 s, and 9,700 of its 13,300 CPU-s
 the ``trim`` runs of ``trim_bits_crossed``. The ``load_step`` deck was the longest single run
 (580 s a corner at a 10 ns step): it held 0.1 mA for 130 us and each load for 50 us. A run with
 the waveform written (``signoff sim signoff/sieldo.toml load_step``, every corner, 100 ns
-step) showed every step settled to within 20 uV in 2.1 us. The events now come every 15 us
+step) showed every step settled to within 20 uV in 2.1 us. The events then came every 15 us
 from 50 us at the same 10 ns step. Every figure of the deck agrees with the old timing to
 within 1 uV at every corner, and a corner takes 175 s. The three drawn blocks'
 configurations now run beside the whole circuit's.
@@ -251,7 +251,7 @@ configurations now run beside the whole circuit's.
 That run (commit b1a391e) took 1935 s: spec 1556 s, faults 358 s. signoff gave each of the
 three faults two of its eight workers, so the crossed-bit fault ran its three ``trim`` corners
 in two rounds of about 190 s. ``make signoff`` now asks for nine workers, three a fault. The
-1 ms ramp of ``startup`` now steps up to 1 us instead of 200 ns. Its peak agrees with the old
+1 ms ramp of ``startup`` then stepped up to 1 us instead of 200 ns. Its peak agrees with the old
 step within 10 uV at every corner (``signoff sim signoff/sieldo.toml startup``), and the bench
 finishes in about two thirds of the time.
 
