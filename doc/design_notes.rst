@@ -424,6 +424,11 @@ took 28 s on this machine, where the packages were already installed.
 machine, took 908 s (15 minutes), exit code 0: the whole circuit's configuration 879 s (spec
 690 s, faults 188 s), every configuration SIGNOFF PASS.
 
+On the final commits, which change only the dense sweep's edges and the notes, the same two runs
+gave 2,679 s (45 minutes) on two cores (commit 7b3aa87: spec 2,201 s, faults 447 s) and 873 s
+(15 minutes) on eight (commit 3dbe36b), each with exit code 0, every configuration SIGNOFF PASS
+and the whole circuit's figures equal to those of commit 36275a9.
+
 The budget below is measured in that two-core run. Each run's time is the span from its command
 file to the last file it wrote, summed over the bench's runs. With two workers on two cores this
 is the run's CPU time, except in the first 203 s, when a drawn block's check shared the cores.

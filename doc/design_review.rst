@@ -238,7 +238,7 @@ the row names another run.
      - serious for CI
      - ``trimmed`` trims and sweeps in one ngspice run from a 40 us start-up, ``brownout`` ramps ten times faster, ``divider_step`` takes operating points, and ``regulation``, ``load_step``, ``startup`` and ``trim`` settle and hold for less; on fewer than eight cores the drawn blocks run beside the whole circuit. Every changed figure stays within its recorded tolerance (design notes).
      - ``taskset -c 0,1 bash .ci/run`` and ``bash .ci/run`` on clean clones, machine otherwise idle
-     - 2,817 s (47 minutes) on two cores and 908 s (15 minutes) on eight, commit 36275a9, every configuration SIGNOFF PASS
+     - 2,817 s (47 minutes) on two cores and 908 s (15 minutes) on eight, commit 36275a9; 2,679 s on two cores (commit 7b3aa87) and 873 s on eight (commit 3dbe36b) on the final commits; every configuration SIGNOFF PASS
    * - 41
      - Revision 4 adds about 600 CPU seconds to an unmeasured budget.
      - minor
