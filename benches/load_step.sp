@@ -23,7 +23,8 @@ xdut vin 0 vout ref ibias trim0 trim1 trim2 trim3 trim4 sieldo
 * 10 mA again at 42 us, released to nothing at 48 us
 * VOUT settles within 20 uV 2.5 us after the VIN ramp and within 5 uV 3.1 us after every step at
 * every corner, so a 6 us state leaves its last 2 us settled for the averages.
-iload vout 0 pwl(0 0 20u 0.1m 30u 0.1m 31u 10m 36u 10m 37u 0.1m 42u 0.1m 43u 10m 48u 10m 49u 0)
+* The load comes on once VIN has reached its level, so it never drives the held output below VSS.
+iload vout 0 pwl(0 0 20u 0 22u 0.1m 30u 0.1m 31u 10m 36u 10m 37u 0.1m 42u 0.1m 43u 10m 48u 10m 49u 0)
 
 .control
 set wr_singlescale

@@ -6,7 +6,7 @@ sieldo safe operating area
 .option warn=1 maxwarns=100000
 
 * IBIAS and load levels, changed between the analyses
-.param ibias_start = 1 ibias_end = 1 light = 0.1m heavy = 10m
+.param ibias_start = 1 ibias_end = 1 light = 0.1m heavy = 10m ref_level = 0.8
 
 * VIN from 0 to the corner's supply in 10 us
 vin vin_src 0 pwl(0 0 10u {vdd})
@@ -14,7 +14,7 @@ rin vin_src vin 0.5
 
 * Model the chip's reference on the same cell. REF follows VIN up to 0.8 V, and IBIAS reaches
 * the pin only through an hv PMOS mirror from VIN, so it needs VIN headroom.
-bref ref_src 0 v = min(0.8, max(v(vin) - 0.3, 0))
+bref ref_src 0 v = min({ref_level}, max(v(vin) - 0.3, 0))
 rref ref_src ref 1k
 iset bias_set 0 pwl(0 {2u * ibias_start} 50u {2u * ibias_start} 55u {2u * ibias_end})
 xmset bias_set bias_set vin vin sg13_hv_pmos w=10u l=4u
@@ -56,5 +56,20 @@ reset
 echo "soa case: ibias_late"
 tran 20n 150u
 meas tran vend_ibias_late avg v(vout) from=140u to=150u
+
+* REF held at 0 V, then at 0.6 V, with IBIAS on and no load
+alterparam ibias_start = 1
+alterparam ibias_end = 1
+alterparam ref_level = 0
+reset
+echo "soa case: ref_zero"
+tran 20n 100u
+meas tran vend_ref_zero avg v(vout) from=90u to=100u
+
+alterparam ref_level = 0.6
+reset
+echo "soa case: ref_low"
+tran 20n 100u
+meas tran vend_ref_low avg v(vout) from=90u to=100u
 .endc
 .end

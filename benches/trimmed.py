@@ -41,6 +41,9 @@ SWEEPS = ("signoff", "dense")
 # VOUT is within 0.3 uV of its 100 us level 20 us after the start-up ramp.
 START_RAMP = 20e-6
 START_END = 40e-6
+# The load comes on after the ramp, so it never drives the held output below VSS; at -0.75 V it
+# stopped the start-up with timestep too small at the release.
+LOAD_RISE = 2e-6
 HOLD = 6e-6
 # The sign-off sweep moves VIN at 0.4 V/us and the load at 2 mA/us between plateaus. The dense
 # sweep's 6 us holds left 6 of 60 samples at 85 C moving by 22 to 30 uV at that pace, so it keeps
@@ -99,7 +102,7 @@ def sweep_schedule(kind="signoff"):
 def waveforms(schedule, no_load_hold=HOLD, edge=EDGE["signoff"]):
     """PWL corners of VIN and load, and the end time of every plateau."""
     vin_corners = [(0.0, 0.0), (START_RAMP, TRIM_VIN)]
-    load_corners = [(0.0, 0.0), (START_RAMP, TRIM_LOAD)]
+    load_corners = [(0.0, 0.0), (START_RAMP, 0.0), (START_RAMP + LOAD_RISE, TRIM_LOAD)]
     ends = []
     now = START_END
     vin, load = TRIM_VIN, TRIM_LOAD

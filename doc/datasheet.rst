@@ -386,8 +386,8 @@ xamp.xmb0            sg13_hv_nmos  Vdb   1.60     2.401     1
 
 The entries with more than 11,000 warnings hold for the whole run in regulation. They are the
 drains of the hv cascodes, of the bias branch, of the supply monitor's pair and of the pass
-device, which stand off up to VIN by design, against the models' 1.6 V drain-to-bulk limit. No
-gate stands more than 3.0 V from another terminal in regulation. The IBIAS diode xmb0 is
+device, which stand off up to VIN by design, against the models' 1.6 V drain-to-bulk limit. The
+IBIAS diode xmb0 is
 flagged at one time point of the VIN ramp, which has not been looked into. The extracted run
 (``make soa``, same commit) flags the same devices and worst values under the extracted device
 names, some of them as Vsb where extraction swapped source and drain.
@@ -399,7 +399,12 @@ the cell whenever the output is held low. The switch's own gate now rests two PM
 VIN, 1.7 to 2.0 V from its source at VIN 3.6 V (schematic, every corner, commit 5cf864a). A run
 of the three cases (regulation, IBIAS at zero, IBIAS 50 us late) before that change listed the
 cascodes, ``xmb1``, ``xmp2`` and ``xcp2`` at 3.1 to 3.5 V without IBIAS (``make soa``,
-extracted, design notes); it has not been repeated on the committed circuit and is an open item.
+extracted, design notes). The listing above predates the class-AB drive and the monitor's
+hysteresis. Repeated on the committed circuit, with REF held at 0 and 0.6 V as well (``make
+soa``, fast_hot, extracted), it names ``xao`` (3.60 V drain to source) and the deglitch
+capacitor ``xce`` (3.58 V gate to channel) in regulation at VIN 3.6 V, the cascodes, ``xmb1`` and
+``xmp2`` (3.09 to 3.48 V) without IBIAS, and ``xm4`` and the monitor's ``xc2`` with REF at 0
+(design notes). These are open items.
 
 Layout
 ------
@@ -457,8 +462,8 @@ These items are open. CI prints the project's list of them, ``signoff/pending``,
 
 - Output noise. 66.1 uVrms at fast_hot against the specification's stretch aim of 60 uVrms.
 - Capacitance on VOUT. 45 deg at no load holds only up to about 0.1 nF added.
-- Ratings without IBIAS. The cascodes and some bias devices stand off more than 3.0 V with IBIAS
-  missing at VIN 3.6 V; the list below was made before the switch's gate was clamped.
+- Ratings. ``xao`` and the deglitch capacitor stand off more than 3.0 V in regulation at VIN
+  3.6 V, and the cascodes and some bias devices with IBIAS missing or REF at 0.
 - Layout. The pass device, the output capacitor and the top-level routes are not drawn, so
   sieldo is not yet one drawn macro. Their figures come from the schematic with estimated wire
   loads.

@@ -749,8 +749,28 @@ drain, and the cascodes, ``xmb1``, ``xmp2``, ``xcp2`` and the switch's own gate 
 The switch's gate now rests two PMOS diodes under VIN (1.71 to 2.00 V between gate and source at
 VIN 3.6 V, schematic, every corner), and ``xcp2``'s drain with it; the pass device held off with
 VIN across it is the written exception, because it must stand off the cell while VOUT is held
-low. ``make soa`` has not been run again on the committed circuit, so the other devices' states
-without IBIAS are on the pending list.
+low. The run below repeats the listing on the committed circuit.
+
+The ``soa`` bench now also holds REF at 0 V and at 0.6 V with IBIAS on (cases ``ref_zero`` and
+``ref_low``). ``make soa`` on the committed circuit (fast_hot, extracted core, with the extracted
+devices named after the schematic's by their finger counts and values in a run of the same bench
+on the schematic) lists these devices over 3.0 V between gate or drain and another terminal, besides the pass
+device held off with VIN across it:
+
+=============  ===============  ==========================  ======================  =================
+Device         regulation       ibias_zero and ibias_late   ref_zero                ref_low
+=============  ===============  ==========================  ======================  =================
+``xao``        Vds 3.60         Vds 3.56 to 3.60            Vds 3.60                Vds 3.60
+``xce``        Vgs 3.58         3.58 in ibias_late          Vgs 3.58                Vgs 3.58
+``xm4``        none             Vds 3.40 to 3.43            Vds 3.11                none
+``xm3``        none             Vds 3.16 to 3.39            none                    none
+``xmb1``       none             Vds 3.46 to 3.48            none                    none
+``xmp2``       none             Vds 3.09 to 3.15            none                    none
+``xc2``        none             none                        Vgd -3.58               none
+=============  ===============  ==========================  ======================  =================
+
+These are the devices of findings 31 and 39, so the pending row stays open until the supervisor
+of Revision 4 lands.
 
 Model bench
 -----------
@@ -806,3 +826,61 @@ reference, the bump is gone: the highest VOUT while VIN is under 1.4 V during th
 19 uV at typical, 12 uV at slow_cold and 0.15 mV at fast_hot (``vout_before_release_1ms``, CI run
 of commit 523ad97, extracted core). The amplifier's IBIAS line is still live before the release;
 holding it low, as the plan asks for the power-down mode, is no longer needed for this bump.
+
+Loads during the start-up ramp
+------------------------------
+
+``trimmed``, ``regulation``, ``trim``, ``trim_mid`` and ``load_step`` drew their current load from
+the start of the VIN ramp, while the supply monitor still held the pass device off, so the ideal
+source pulled VOUT below VSS (to about -0.84 V at slow_cold in ``regulation``). A monitor with more
+nodes stopped the trimmed start-up there with "timestep too small" at its release. The load now
+comes on over 2 us once VIN has reached its level. On the committed circuit the figures did not
+move: ``trim`` at typical gave the same range (+3.8962% and -3.8463%) and step (0.25974%), and
+``load_step`` at fast_hot the same undershoot and overshoots (116.52, 106.88 and 115.94 mV)
+(``signoff sim signoff/sieldo.toml BENCH``, extracted core, before and after the change).
+
+A first cut of Revision 4
+-------------------------
+
+A first cut of the supervisor of Revision 4 was built and simulated, and error_amp and the
+supervisor were drawn with LVS matches and passing block sign-offs. It is not part of this
+release, because the whole circuit with it failed sign-off: on the extracted core the start-up
+and brown-out transients stopped with "timestep too small" at the monitor's release, at typical,
+and the operating points of the loop benches needed source stepping or the transient fallback,
+so a ``stability_light`` run at slow_cold ran past signoff's 30-minute limit. The findings, each
+from schematic runs of that cut unless named otherwise:
+
+- Moving the monitor, its rails, the pull-up switch and the IBIAS diode out of error_amp
+  unchanged left every figure of ``startup`` at fast_hot as it was (0.18233%, 1.2147 V and
+  1.2024 V), so the split itself is neutral.
+- A cut-off from REF alone cannot survive a late reference (findings 36 and 37). A band-gap cell
+  works: a Brokaw cell of npn13G2 gave 1.31 to 1.33 V over five corners, but the kit's npn13G2
+  carries self-heating by default, and the 1 ms start-up stopped with "timestep too small" in an
+  HBT at the release. Substrate PNPs (``pnpMPA``) fed by two 1.98 Mohm branches from VIN and
+  compared by a long hv NMOS pair gave 1.29 to 1.36 V over five corners, with a sigma of 12 mV
+  over 40 mismatch samples at typical once the pair and its mirror were long (a 4/16 pair and a
+  4/2 mirror gave 43 mV).
+- Keeping the release on REF but shifting the divider from 11/20 to 11/15 once released, so that
+  only the band-gap cell cuts off, gave one rise and a fall back of at most 1.4 mV on the 1 ms
+  ramp with REF reaching 0.8 V only at VIN 1.3 V, at every corner.
+- Rails resting on one shared low rail were pulled up by the rails on it below VIN 1.3 V, and the
+  pull-up switch lost its drive (VOUT followed VIN from 0.89 V to 1.274 V at slow_cold). Each rail
+  needs a clamp of its own.
+- A bias watch (a copy of IBIAS holding a node at VIN against 1 Mohm, and a second pull-up on the
+  pass gate) and a 75 kohm rppd bleed in place of the IBIAS-mirror bleed kept VOUT at or under
+  1.251 V when IBIAS stepped to 0 in 10 ns at no load (slow_cold, VIN 1.6 V), against 1.30 to
+  1.33 V without them.
+- Cascodes on a rail at 0.75 VIN over ``xao``, ``xmb1`` and the monitor's REF transistor, a floor
+  under the cascode gates from a tap at 0.55 VIN, and the deglitch capacitor as an hv PMOS from
+  ``enb`` to VIN left only the pass device over 3.0 V in every state of ``make soa`` at fast_hot,
+  extracted (regulation, IBIAS at zero and late, REF at 0 and 0.6 V).
+- Feeding the cascode gates through 0.5 Mohm, to keep the floor's current out of the tail, cost
+  6 deg of margin at 10 mA (44.1 against 50.2 deg, slow_cold, VIN 3.6 V) and slowed VOUT's
+  settling after a VIN step past the ``trimmed`` bench's 20 uV limit.
+- The operating point of the whole circuit with that supervisor failed plain Newton iteration.
+  Cutting the band-gap cell's cascodes from the 0.75 VIN rail, or the cascode on the REF
+  transistor, let it converge in about a second on the schematic, and a higher ``itl1`` helped on
+  the schematic but not on the extracted core. The cause is not found yet.
+- The brown-out bench with 100 nF at the pin, as a board has it, stopped with "timestep too
+  small" at the cut-off at fast_hot and slow_cold on the committed circuit, while the cut with the
+  new supervisor ran through at every corner, so the bench keeps its 1 nF for now.

@@ -171,7 +171,8 @@ Findings of the review of the drawn core and of revision 3
 
 Findings 17 to 22 come from the review of the drawn core, the model and the datasheet, 23 and 27
 from the review of revision 3 that concern the class-AB drive and the CI budget, and 35 and 41
-from the later reviews that concern the CI budget. Figures are
+from the later reviews that concern the CI budget, 31 and 36 to 40 from the reviews of the
+class-AB and monitor work and of Revision 4, whose fixes are not landed yet. Figures are
 from the whole run on commit 523ad97 in CI (``.ci/run`` on a clean clone) (``signoff run signoff/sieldo.toml``, extracted core) unless
 the row names another run.
 
@@ -239,6 +240,36 @@ the row names another run.
      - ``trimmed`` trims and sweeps in one ngspice run from a 40 us start-up, ``brownout`` ramps ten times faster, ``divider_step`` takes operating points, and ``regulation``, ``load_step``, ``startup`` and ``trim`` settle and hold for less; on fewer than eight cores the drawn blocks run beside the whole circuit. Every changed figure stays within its recorded tolerance (design notes).
      - ``taskset -c 0,1 bash .ci/run`` and ``bash .ci/run`` on clean clones, machine otherwise idle
      - 2,817 s (47 minutes) on two cores and 908 s (15 minutes) on eight, commit 36275a9; 2,679 s on two cores (commit 7b3aa87) and 873 s on eight (commit 3dbe36b) on the final commits; every configuration SIGNOFF PASS
+   * - 31
+     - ``xce`` (gate on ``en``) and ``xao`` (drain on ``pu``) stand over 3.0 V in regulation at VIN 3.6 V.
+     - serious for lifetime
+     - The deglitch capacitor on a node within 2 V of VIN and a cascode over ``xao`` on a clamped rail, in the supervisor of Revision 4. Not landed.
+     - ``make soa`` at fast_hot, with REF at 0 and 0.6 V added as cases
+     - ``xao`` 3.60 V drain to source, ``xce`` 3.58 V gate to channel, in regulation (committed circuit, extracted); none but the pass device in the first cut of Revision 4 (design notes)
+   * - 36, 37
+     - A late reference makes VOUT rise to 1.15 V, collapse and rise again; a check of REF against a level of its own cannot stop it.
+     - serious for integration
+     - Release from REF, latched by a divider shift, and the cut-off from a band-gap cell. Not landed.
+     - ``startup`` with REF reaching 0.8 V at VIN 1.3 V on its 1 ms ramp, in the first cut
+     - one rise and a fall back of at most 1.4 mV at every corner, schematic, first cut of Revision 4; the committed ``startup`` bench does not run the late reference yet
+   * - 38
+     - A hold of the amplifier's IBIAS line would starve the monitor.
+     - serious
+     - The supervisor takes the IBIAS entry and hands error_amp its line. Not landed.
+     - ``quiescent``, ``startup``
+     - built in the first cut of Revision 4, not landed
+   * - 39
+     - With the pass gate at VIN and the amplifier biased or not, the cascodes, ``xmb1`` and ``xmp2`` stand over 3.0 V.
+     - serious for lifetime
+     - A floor under the cascode gates and a cascode over ``xmb1``. Not landed.
+     - ``make soa`` at fast_hot
+     - ``xm4`` 3.40 to 3.43 V, ``xm3`` 3.16 to 3.39 V, ``xmb1`` 3.46 to 3.48 V, ``xmp2`` 3.09 to 3.15 V without IBIAS, ``xm4`` 3.11 V with REF at 0 (committed circuit, extracted)
+   * - 40
+     - With IBIAS lost in regulation the gate floats and VOUT rises; slow rails let it pass 1.32 V.
+     - serious
+     - A bias watch with a second pull-up on the pass gate, and a resistor bleed. Not landed.
+     - a ``bias_loss`` bench, in the first cut
+     - at most 1.251 V at every corner and VIN end with IBIAS stepped to 0 in 10 ns, schematic, first cut of Revision 4
    * - 41
      - Revision 4 adds about 600 CPU seconds to an unmeasured budget.
      - minor

@@ -251,9 +251,15 @@ def test_waveforms_known_plateau():
     assert ends[0] == pytest.approx(48.25e-6, abs=1e-12)
     assert ends[1] == pytest.approx(54.5e-6, abs=1e-12)
     assert vin_corners[2:4] == [(pytest.approx(40e-6), 2.5), (pytest.approx(42.25e-6), 1.6)]
-    assert load_corners[2:4] == [(pytest.approx(40e-6), 1e-3), (pytest.approx(42.25e-6), 0.0)]
+    assert load_corners[3:5] == [(pytest.approx(40e-6), 1e-3), (pytest.approx(42.25e-6), 0.0)]
     times = [time_point for time_point, _ in vin_corners]
     assert all(later > earlier for earlier, later in zip(times, times[1:]))
+
+
+def test_load_comes_on_after_the_start_up_ramp():
+    print("checking that the load waits for VIN")
+    _, load_corners, _ = trimmed.waveforms([(1.6, 0.0)])
+    assert load_corners[:3] == [(0.0, 0.0), (pytest.approx(20e-6), 0.0), (pytest.approx(22e-6), 1e-3)]
 
 
 def test_waveforms_measure_the_start_up_point_where_it_stands():
