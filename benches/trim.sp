@@ -39,8 +39,7 @@ rt4 trim4_src trim4 1k
 xdut vin 0 vout ref ibias trim0 trim1 trim2 trim3 trim4 sieldo
 
 * 1 mA core load
-* The load comes on once VIN has reached its level, so it never drives the held output below VSS.
-iload vout 0 pwl(0 0 20u 0 22u 1m)
+iload vout 0 pwl(0 0 20u 1m)
 
 .control
 save v(vout)

@@ -833,11 +833,14 @@ Loads during the start-up ramp
 ``trimmed``, ``regulation``, ``trim``, ``trim_mid`` and ``load_step`` drew their current load from
 the start of the VIN ramp, while the supply monitor still held the pass device off, so the ideal
 source pulled VOUT below VSS (to about -0.84 V at slow_cold in ``regulation``). A monitor with more
-nodes stopped the trimmed start-up there with "timestep too small" at its release. The load now
-comes on over 2 us once VIN has reached its level. On the committed circuit the figures did not
-move: ``trim`` at typical gave the same range (+3.8962% and -3.8463%) and step (0.25974%), and
-``load_step`` at fast_hot the same undershoot and overshoots (116.52, 106.88 and 115.94 mV)
-(``signoff sim signoff/sieldo.toml BENCH``, extracted core, before and after the change).
+nodes stopped the trimmed start-up there with "timestep too small" at its release. The load of
+``trimmed``, ``regulation``, ``trim_mid`` and ``load_step`` now comes on over 2 us once VIN has
+reached its level. On the committed circuit the figures did not move: ``load_step`` at fast_hot
+gave the same undershoot and overshoots (116.52, 106.88 and 115.94 mV), and ``regulation`` and
+``trimmed`` at typical the same V16 (1.2012 V) (``signoff sim signoff/sieldo.toml BENCH``,
+extracted core, before and after the change). ``trim`` keeps its load from the start: with the
+change, its transient stopped with "timestep too small" at a code edge at slow_cold in the CI
+run of commit d434d7b, although typical gave the same range and step as before.
 
 A first cut of Revision 4
 -------------------------
