@@ -881,9 +881,17 @@ from schematic runs of that cut unless named otherwise:
   6 deg of margin at 10 mA (44.1 against 50.2 deg, slow_cold, VIN 3.6 V) and slowed VOUT's
   settling after a VIN step past the ``trimmed`` bench's 20 uV limit.
 - The operating point of the whole circuit with that supervisor failed plain Newton iteration.
-  Cutting the band-gap cell's cascodes from the 0.75 VIN rail, or the cascode on the REF
-  transistor, let it converge in about a second on the schematic, and a higher ``itl1`` helped on
-  the schematic but not on the extracted core. The cause is not found yet.
+  On the schematic (``stability`` deck, operating point alone, slow_cold at VIN 3.6 V and
+  typical at 1.6 V) the committed monitor in the supervisor's place converged in about a second,
+  and the cut took 8 to 13 s through gmin or source stepping. The committed monitor with the
+  band-gap cell added took as long, and about a second again once the cell's cascodes left the
+  0.75 VIN rail; the whole cut without the cascode on the REF transistor took 5 s. An ``itl1`` of
+  3000 instead of 400 let the whole cut converge directly in 1 to 5 s on the schematic. With the
+  drawn blocks extracted it still took 70 to 130 s, and 22 s with the committed monitor in the
+  supervisor's place, where a whole ``stability`` run of six operating points took about 64 s
+  in the committed sign-off. Removing the extraction's floating nets, its junction areas, its
+  capacitors or its r3_cmc resistor units (as ideal resistors) did not change that. The cause is
+  not found yet.
 - The brown-out bench with 100 nF at the pin, as a board has it, stopped with "timestep too
   small" at the cut-off at fast_hot and slow_cold on the committed circuit, while the cut with the
   new supervisor ran through at every corner, so the bench keeps its 1 nF for now.
