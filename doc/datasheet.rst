@@ -387,10 +387,9 @@ xamp.xmb0            sg13_hv_nmos  Vdb   1.60     2.401     1
 The entries with more than 11,000 warnings hold for the whole run in regulation. They are the
 drains of the hv cascodes, of the bias branch, of the supply monitor's pair and of the pass
 device, which stand off up to VIN by design, against the models' 1.6 V drain-to-bulk limit. The
-IBIAS diode xmb0 is
-flagged at one time point of the VIN ramp, which has not been looked into. The extracted run
-(``make soa``, same commit) flags the same devices and worst values under the extracted device
-names, some of them as Vsb where extraction swapped source and drain.
+IBIAS diode xmb0 is flagged at one time point of the VIN ramp, which has not been looked into.
+The extracted run (``make soa``, same commit) flags the same devices and worst values under the
+extracted device names, some of them as Vsb where extraction swapped source and drain.
 
 Without IBIAS, or before it arrives, the pull-up switch holds the pass gate at VIN, so the
 fifteen pass instances stand off all of VIN between drain and source and between gate and drain
