@@ -461,8 +461,12 @@ The spec stage's runs now sum to 4,544 s against 10,135 s. The largest single co
 ``cc_diode_side`` fault, whose six stability runs of the oscillating loop take about 150 s each
 against 64 s for the design.
 
-Room for the next work: the two-core CI has 13 minutes left under the 60 that hold until the
-macro is drawn, and 43 under the 90 after it. As estimated, the supervisor of Revision 4 adds
+A later clean two-core run, of commit 760be91, whose benches draw their current load only after
+the VIN ramp, took 2,966 s (spec 2,438 s, faults 488 s), and ``bash .ci/run`` on eight cores
+977 s, each with every configuration SIGNOFF PASS.
+
+Room for the next work: the two-core CI had 13 minutes left (about 11 at 760be91) under the 60
+that hold until the macro is drawn, and 43 under the 90 after it. As estimated, the supervisor of Revision 4 adds
 about 600 CPU seconds (5 minutes on two cores), the power-down mode about 1,900 (16 minutes) and
 the drawn macro about 550 (5 minutes). The power-down mode as estimated would take the two-core
 time to about 68 minutes, so its wake-up cases must ride on transients that run already, as the
