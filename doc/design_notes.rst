@@ -465,13 +465,13 @@ A later clean two-core run, of commit 760be91, whose benches draw their current 
 the VIN ramp, took 2,966 s (spec 2,438 s, faults 488 s), and ``bash .ci/run`` on eight cores
 977 s, each with every configuration SIGNOFF PASS.
 
-Room for the next work: the two-core CI had 13 minutes left (about 11 at 760be91) under the 60
-that hold until the macro is drawn, and 43 under the 90 after it. As estimated, the supervisor of Revision 4 adds
-about 600 CPU seconds (5 minutes on two cores), the power-down mode about 1,900 (16 minutes) and
-the drawn macro about 550 (5 minutes). The power-down mode as estimated would take the two-core
-time to about 68 minutes, so its wake-up cases must ride on transients that run already, as the
-plan asks, or the next lever must be found first: the ``cc_diode_side`` fault (450 s of wall time
-on two cores) and the six operating points of every stability run are the largest left.
+Room for the next work: the two-core CI had 13 minutes left (about 11 at 760be91) under the 60 that
+hold until the macro is drawn, and 43 under the 90 after it. As estimated, the supervisor of
+Revision 4 adds about 600 CPU seconds (5 minutes on two cores), the power-down mode about 1,900 (16
+minutes) and the drawn macro about 550 (5 minutes). The power-down mode as estimated would take the
+two-core time to about 68 minutes, so its wake-up cases must ride on transients that run already,
+as the plan asks, or the next lever must be found first: the ``cc_diode_side`` fault (450 s of wall
+time on two cores) and the six operating points of every stability run are the largest left.
 
 
 Class-AB pull-up of the pass gate
@@ -757,9 +757,9 @@ low. The run below repeats the listing on the committed circuit.
 
 The ``soa`` bench now also holds REF at 0 V and at 0.6 V with IBIAS on (cases ``ref_zero`` and
 ``ref_low``). ``make soa`` on the committed circuit (fast_hot, extracted core, with the extracted
-devices named after the schematic's by their finger counts and values in a run of the same bench
-on the schematic) lists these devices over 3.0 V between gate or drain and another terminal, besides the pass
-device held off with VIN across it:
+devices named after the schematic's by their finger counts and values in a run of the same bench on
+the schematic) lists these devices over 3.0 V between gate or drain and another terminal, besides
+the pass device held off with VIN across it:
 
 =============  ===============  ==========================  ======================  =================
 Device         regulation       ibias_zero and ibias_late   ref_zero                ref_low
