@@ -38,7 +38,10 @@ Condition              Range            Note
 =====================  ===============  ======================================================
 VIN                    1.6 to 3.6 V     the specification's range, every row runs at its ends
 Temperature            -20 to 85 C      trim at 25 C
-Load on VOUT           0 to 10 mA       steps with edges of 1 us or slower
+Load on VOUT           0 to 10 mA       steps with edges of 1 us or slower; a step up from
+                                        below 0.1 mA dips VOUT further than the undershoot in
+                                        the electrical table, and can take it under the core
+                                        supply's 1.08 V
 REF                    0.8 V            the testbenches drive it through 1 kohm
 IBIAS                  2 uA             the start-up testbenches feed it through an hv PMOS mirror from VIN
 Core supply for TRIM   1.08 to 1.32 V   logic high on a TRIM pin
@@ -348,17 +351,25 @@ run behind them are known; the others are stated as not simulated.
      - The output regulates at 1.205 V.
      - ``no_bias``, fast_hot, schematic, commit 3718922
    * - REF or IBIAS late
-     - VOUT stays low until both are present and then rises to 1.2 V. With either arriving
-       50 us after VIN the peak was 1.204 V.
-     - ``late_inputs``, slow_cold, schematic, commit 3718922
+     - While IBIAS is late, VOUT stays low, and it rises to 1.2 V once IBIAS is present. While
+       REF is late, VOUT rises only to a partial level and stays there until REF arrives; then
+       it rises to 1.2 V. A core fed from VOUT sees a partial supply for as long as REF is late.
+       With either input arriving 50 us after VIN the peak was 1.204 V.
+     - ``late_inputs``, slow_cold, schematic, commit 3718922 (the peak); the bench does not
+       print the level before REF arrives
    * - VIN below 1.6 V
      - The monitor releases the pass device at about 1.45 V and, once released, cuts it off only
        under about 1.35 V (VIN at the pin, 10 mA, cell of 5 ohm). In between the output is in
        dropout. Nothing under 1.6 V is specified. Below the release the pass device is held off.
      - ``brownout``, every corner extracted, two-core CI run of commit 36275a9
    * - REF missing or wrong
-     - The loop holds ``fb`` at REF, so VOUT follows REF x 1.5. Not simulated.
-     - none
+     - VOUT follows REF x 1.5 only while REF stays near 0.8 V. With REF at 0 V, VOUT does not
+       fall to 0 V: it rests at a partial level below half its output, and a load on VOUT keeps
+       drawing its current from VIN at that level. Keep REF present whenever VIN is, or hold
+       the core in reset until REF has arrived.
+     - no committed bench prints VOUT with REF at 0 V (``soa`` holds REF at 0 V but lists only
+       ratings); the words come from transients held 5 ms, with and without 1.2 kohm on VOUT,
+       at typical, slow_cold and fast_hot, extracted core, code 16, which are not committed
 
 Devices over their rating
 -------------------------
@@ -466,5 +477,5 @@ These items are open. CI prints the project's list of them, ``signoff/pending``,
 - Layout. The pass device, the output capacitor and the top-level routes are not drawn, so
   sieldo is not yet one drawn macro. Their figures come from the schematic with estimated wire
   loads.
-- Not simulated. A power-down mode (later work in the specification), a missing REF, and the
-  curves, the crossings listing and ``amp_headroom`` on the circuit with the class-AB drive.
+- Not simulated. A power-down mode (later work in the specification), and the curves, the
+  crossings listing and ``amp_headroom`` on the circuit with the class-AB drive.

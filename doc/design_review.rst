@@ -276,3 +276,9 @@ the row names another run.
      - The budget is measured first (finding 35); 13 minutes remain under 60 on two cores.
      - the budget table in the design notes
      - the supervisor's 600 s fit; the power-down mode as estimated does not without sharing transients (design notes)
+   * - 42
+     - The datasheet had VOUT follow a missing REF; at 0 V or late it rests partway, and steps from no load dip further than stated.
+     - minor
+     - Datasheet rows rewritten.
+     - uncommitted held transients
+     - words only
