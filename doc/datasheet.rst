@@ -41,7 +41,8 @@ Temperature            -20 to 85 C      trim at 25 C
 Load on VOUT           0 to 10 mA       steps with edges of 1 us or slower; a step up from
                                         below 0.1 mA dips VOUT further than the undershoot in
                                         the electrical table, and can take it under the core
-                                        supply's 1.08 V
+                                        supply's 1.08 V (uncommitted 0 to 10 mA runs, extracted
+                                        core, every corner)
 REF                    0.8 V            the testbenches drive it through 1 kohm
 IBIAS                  2 uA             the start-up testbenches feed it through an hv PMOS mirror from VIN
 Core supply for TRIM   1.08 to 1.32 V   logic high on a TRIM pin
